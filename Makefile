@@ -1,7 +1,7 @@
 # sram16x16 build and checks
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIG   := signoff/sram16x16.toml
 
 SCHEMATICS := $(wildcard cells/*.sch)
@@ -17,7 +17,7 @@ cells: $(CELL_NETLISTS)
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	$(XSCHEM) -o build/cells $< > build/cells/$*.log 2>&1
-	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/cells/$*.log)"; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/cells/$*.log)"; exit 1; }
 
 netlists: cells
 
