@@ -115,7 +115,9 @@ foreach measure [array_plan::measures] {
             puts $out ".meas tran $name trig v(clk) val='vdd/2' td=$before rise=1 targ v(dout$column) val='vdd/2' td=$from cross=1"
         }
         split {
-            puts $out ".meas tran $name find v(xm.bl$column,xm.blb$column) when v(xm.sae)='vdd/2' td=$from rise=1"
+            set suffix [string range $name 2 end]
+            puts $out ".meas tran bt$suffix find v(xm.bl$column) when v(xm.sae)='vdd/2' td=$from rise=1"
+            puts $out ".meas tran bc$suffix find v(xm.blb$column) when v(xm.sae)='vdd/2' td=$from rise=1"
         }
     }
 }

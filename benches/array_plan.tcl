@@ -92,6 +92,21 @@ proc array_plan::parse {text} {
     return $values
 }
 
+# Return BL minus BLB at sense enable, from the two measures behind a split
+proc array_plan::split_value {values name} {
+    set suffix [string range $name 2 end]
+    foreach line {bt bc} {
+        if {![dict exists $values $line$suffix]} {
+            error "array: no value for $line$suffix in the simulation log"
+        }
+        set level($line) [dict get $values $line$suffix]
+        if {$level($line) eq "failed"} {
+            error "array: measure $line$suffix failed"
+        }
+    }
+    return [expr {$level(bt) - $level(bc)}]
+}
+
 # Judge the measures; return the figures as a dict
 proc array_plan::judge {values vdd} {
     set errors 0
@@ -103,14 +118,18 @@ proc array_plan::judge {values vdd} {
     set split {}
     foreach measure [measures] {
         lassign $measure name kind index column bit
-        if {![dict exists $values $name]} {
+        if {![dict exists $values [expr {$kind eq "split" ? "bt[string range $name 2 end]" : $name}]]} {
             if {$kind eq "access"} {
                 incr access_misses
                 continue
             }
             error "array: no value for $name in the simulation log"
         }
-        set value [dict get $values $name]
+        if {$kind eq "split"} {
+            set value [split_value $values $name]
+        } else {
+            set value [dict get $values $name]
+        }
         if {$value eq "failed"} {
             if {$kind eq "access"} {
                 incr access_misses

@@ -10,7 +10,12 @@ proc clean_log {vdd access_ns split_mv} {
         switch -- $kind {
             sample - hold {lappend lines "$name                 =  [expr {$bit ? $vdd : 0.0}]e+00"}
             access {lappend lines "$name                 =  [expr {$access_ns * 1e-9}] targ=  1e-06 trig=  1e-06"}
-            split {lappend lines "$name                 =  [expr {($bit ? 1 : -1) * $split_mv * 1e-3}]"}
+            split {
+                set suffix [string range $name 2 end]
+                set low [expr {$vdd - $split_mv * 1e-3}]
+                lappend lines "bt$suffix = [expr {$bit ? $vdd : $low}]"
+                lappend lines "bc$suffix = [expr {$bit ? $low : $vdd}]"
+            }
         }
     }
     return [join $lines \n]
@@ -48,10 +53,10 @@ check "slowest access last" {figure [replace_line $log $last "$last = 2.5e-09"] 
 check "fastest access does not win" {format %.3f [figure [replace_line $log $last "$last = 0.5e-09"] t_access_ns]} 1.500
 
 # least split, and a split of the wrong sign (row 0 column 1 holds a one)
-check "least split first" {format %.1f [figure [replace_line $log sp16_1 "sp16_1 = 0.09"] bl_split_mv]} 90.0
-check "least split last" {format %.1f [figure [replace_line $log sp64_15 "sp64_15 = 0.09"] bl_split_mv]} 90.0
+check "least split first" {format %.1f [figure [replace_line $log bc16_1 "bc16_1 = 1.11"] bl_split_mv]} 90.0
+check "least split last" {format %.1f [figure [replace_line $log bc64_15 "bc64_15 = 1.11"] bl_split_mv]} 90.0
 check "split of the wrong sign is negative" {
-    format %.1f [figure [replace_line $log sp16_1 "sp16_1 = -0.2"] bl_split_mv]
+    format %.1f [figure [replace_line [replace_line $log bt16_1 "bt16_1 = 1.0"] bc16_1 "bc16_1 = 1.2"] bl_split_mv]
 } -200.0
 
 # read and hold errors
@@ -67,6 +72,7 @@ check "failed access counted" {figure [replace_line $log $first "$first = failed
 check "missing sample fails" {figure [replace_line $log d16_0 ""] errors} "error: array: no value for d16_0*"
 check "garbled sample fails" {figure [replace_line $log d16_0 "d16_0 = 1.2.3"] errors} "error: array: no value for d16_0*"
 check "failed sample fails" {figure [replace_line $log d16_0 "d16_0 = failed"] errors} "error: array: measure d16_0 failed"
+check "missing bitline level fails" {figure [replace_line $log bc20_2 ""] bl_split_mv} "error: array: no value for bc20_2*"
 check "empty log fails" {figure "" errors} "error: array: no value for *"
 
 # post script on files

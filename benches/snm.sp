@@ -1,0 +1,108 @@
+sram16x16 snm: read SNM at the lowered wordline level and at VDD
+
+.include ../netlist/row.spice
+
+* supply
+vdd vdd 0 {vdd}
+
+* row 0 in its read state: WLIN up through the decoder's inverter, WR and NA low
+vwb wb_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+rwb wb_src wb 200
+xdrv wb wlin vdd 0 inv_8
+vlow low_src 0 0
+rwr low_src wr 200
+rna low_src na 200
+xrow wlin wr na wl bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 vdd 0 row
+vbl bl_src 0 {vdd}
+rbl0 bl_src bl0 1
+rbl1 bl_src bl1 1
+rbl2 bl_src bl2 1
+rbl3 bl_src bl3 1
+rbl4 bl_src bl4 1
+rbl5 bl_src bl5 1
+rbl6 bl_src bl6 1
+rbl7 bl_src bl7 1
+rbl8 bl_src bl8 1
+rbl9 bl_src bl9 1
+rbl10 bl_src bl10 1
+rbl11 bl_src bl11 1
+rbl12 bl_src bl12 1
+rbl13 bl_src bl13 1
+rbl14 bl_src bl14 1
+rbl15 bl_src bl15 1
+rblb0 bl_src blb0 1
+rblb1 bl_src blb1 1
+rblb2 bl_src blb2 1
+rblb3 bl_src blb3 1
+rblb4 bl_src blb4 1
+rblb5 bl_src blb5 1
+rblb6 bl_src blb6 1
+rblb7 bl_src blb7 1
+rblb8 bl_src blb8 1
+rblb9 bl_src blb9 1
+rblb10 bl_src blb10 1
+rblb11 bl_src blb11 1
+rblb12 bl_src blb12 1
+rblb13 bl_src blb13 1
+rblb14 bl_src blb14 1
+rblb15 bl_src blb15 1
+
+* half cells of the bitcell, loop broken; sizes as in the bitcell schematic
+* Each half has its own devices, so mismatch draws six independent transistors as in one cell.
+vcwl cwl 0 {vdd}
+xpul ql qlin vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+xpdl ql qlin 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpgl vdd cwl ql 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpur qr qrin vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+xpdr qr qrin 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpgr vdd cwl qr 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* butterfly in coordinates turned by 45 degrees, swept along u
+* Right half: input x, output y, with x - y = sqrt(2) u. Left half mirrored about x = y.
+vu u 0 0
+eqrin qrin 0 vol='sqrt(2)*v(u) + v(qr)'
+eqlin qlin 0 vol='v(ql) - sqrt(2)*v(u)'
+evr vr 0 vol='(v(qrin) + v(qr))/sqrt(2)'
+evl vl 0 vol='(v(ql) + v(qlin))/sqrt(2)'
+rvr vr 0 1meg
+rvl vl 0 1meg
+
+.tran 10p 6n
+.control
+run
+
+* lowered level of the read wordline
+meas tran vlow_v find v(wl) at=5.5n
+meas tran vdd_v find v(vdd) at=5.5n
+let vlow_ratio = vlow_v / vdd_v
+print vlow_ratio
+set vdd_level = $&vdd_v
+
+* each lobe's largest square, at the lowered level and at VDD
+alter vcwl dc = $&vlow_v
+dc vu -1 1 0.002
+let gap = v(vr) - v(vl)
+let low_lobe_a_mv = 1000 * vecmax(gap) / sqrt(2)
+let low_lobe_b_mv = 1000 * vecmax(-gap) / sqrt(2)
+let rsnm_low_mv = low_lobe_a_mv
+if low_lobe_b_mv < low_lobe_a_mv
+  let rsnm_low_mv = low_lobe_b_mv
+end
+print low_lobe_a_mv low_lobe_b_mv rsnm_low_mv
+set rsnm_low = $&rsnm_low_mv
+
+alter vcwl dc = $vdd_level
+dc vu -1 1 0.002
+let gap = v(vr) - v(vl)
+let vdd_lobe_a_mv = 1000 * vecmax(gap) / sqrt(2)
+let vdd_lobe_b_mv = 1000 * vecmax(-gap) / sqrt(2)
+let rsnm_vdd_mv = vdd_lobe_a_mv
+if vdd_lobe_b_mv < vdd_lobe_a_mv
+  let rsnm_vdd_mv = vdd_lobe_b_mv
+end
+let rsnm_gain = $rsnm_low / rsnm_vdd_mv
+print vdd_lobe_a_mv vdd_lobe_b_mv rsnm_vdd_mv rsnm_gain
+.endc
+
+.end
