@@ -79,12 +79,21 @@ let vlow_ratio = vlow_v / vdd_v
 print vlow_ratio
 set vdd_level = $&vdd_v
 
+* sweep u only over the square of the supply, where both curves are defined
+let u_end = vdd_v / sqrt(2)
+let u_start = -u_end
+set u_start = $&u_start
+set u_end = $&u_end
+
 * each lobe's largest square, at the lowered level and at VDD
+* The lobe left of u = 0 has the right half's curve above, the other lobe below, so a
+* missing lobe reads negative and a collapsed cell cannot pass.
 alter vcwl dc = $&vlow_v
-dc vu -1 1 0.002
+dc vu $u_start $u_end 0.002
 let gap = v(vr) - v(vl)
-let low_lobe_a_mv = 1000 * vecmax(gap) / sqrt(2)
-let low_lobe_b_mv = 1000 * vecmax(-gap) / sqrt(2)
+let left = v(u) lt 0
+let low_lobe_a_mv = 1000 * vecmax(gap * left - (1 - left)) / sqrt(2)
+let low_lobe_b_mv = 1000 * vecmax(-gap * (1 - left) - left) / sqrt(2)
 let rsnm_low_mv = low_lobe_a_mv
 if low_lobe_b_mv < low_lobe_a_mv
   let rsnm_low_mv = low_lobe_b_mv
@@ -93,10 +102,11 @@ print low_lobe_a_mv low_lobe_b_mv rsnm_low_mv
 set rsnm_low = $&rsnm_low_mv
 
 alter vcwl dc = $vdd_level
-dc vu -1 1 0.002
+dc vu $u_start $u_end 0.002
 let gap = v(vr) - v(vl)
-let vdd_lobe_a_mv = 1000 * vecmax(gap) / sqrt(2)
-let vdd_lobe_b_mv = 1000 * vecmax(-gap) / sqrt(2)
+let left = v(u) lt 0
+let vdd_lobe_a_mv = 1000 * vecmax(gap * left - (1 - left)) / sqrt(2)
+let vdd_lobe_b_mv = 1000 * vecmax(-gap * (1 - left) - left) / sqrt(2)
 let rsnm_vdd_mv = vdd_lobe_a_mv
 if vdd_lobe_b_mv < vdd_lobe_a_mv
   let rsnm_vdd_mv = vdd_lobe_b_mv
