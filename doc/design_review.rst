@@ -1,0 +1,100 @@
+Design review of sram16x16
+==========================
+
+The plan was reviewed before any design work by reading the specification and the plan and
+working concrete cases by hand. A second reading of the plan followed later. Each finding below
+holds for the plan as first written, and the table gives the fix taken in this design and the
+test or run that now covers it. Figures quoted in the covering tests come from the runs that the
+README names.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - At tt with DIN changed 0.3 ns after the rising edge, input latches that reopen at CLK fall
+       pass the next word into the row that is still selected, and a moving WE_L glitches SAE and
+       WDEN.
+     - Blocks pattern rows
+     - The latches are open only while CLK is low and precharge is on (LOPEN = not CLK and not
+       PCH_B, in ctrl). LOPEN is closed two gates from the CLK pin. WDEN, SAE and WLEN are formed
+       from latched signals.
+     - The array bench changes A, WE and DIN 0.3 ns after every rising edge at every corner. The
+       core bench prints the times of WL below 0.1 V, WDEN low and LOPEN high after CLK falls.
+   * - DR-2
+     - At sf_cold the read level set by TG2 against a stack at its saturation knee rises from
+       0.35 to 0.45 VDD at tt to 0.53 to 0.7 VDD, over the 0.5 limit.
+     - Blocks read_low
+     - V_low/VDD is designed to 0.2 to 0.3 at tt with the stack in triode, TG2's length setting
+       the divider current, and sf_cold taken as the design corner.
+     - Core bench read_low_ratio at all five corners.
+   * - DR-3
+     - Alpha was budgeted as the capacitive boost alone. With WL allowed 5 % short of VDD at
+       cutoff, sf_cold with cap bcs leaves 27 mV. At fs_hot with cap wcs, TG1's turn-off charge
+       lifts alpha to about 119 mV or more.
+     - Blocks alpha
+     - Alpha is the boost plus the shortfall at cutoff plus TG1's turn-off step. WL must be within
+       5 mV of VDD at cutoff, and shape follows cutoff by at least 0.1 ns.
+     - Core bench alpha_mv, wl_cutoff_mv and wl_preshape_mv at all five corners. The crossing
+       runs outside CI are not built yet and are listed as pending.
+   * - DR-4
+     - The full-array run takes about 25 min a corner, over the default 30 min run limit at the
+       slow corners.
+     - Degrades margin
+     - The array bench has 65 cycles with a 60 min limit and tmax of 0.5 ns, saves only the nodes
+       it measures, and carries no fault. Idle and active current moved to the short power
+       bench.
+     - The CI log's time for each array run, recorded in the README.
+   * - DR-5
+     - A sense amplifier sized for the input pair's VT mismatch alone reaches 11 to 13 mV of offset
+       sigma once the pair's beta and the latch are counted.
+     - Can block sa_offset
+     - Input pair W·L of at least 1 um² with L of at least 0.3 um, latch NMOS W·L of at least
+       0.25 um², all three terms budgeted.
+     - The sa bench's offset over 100 samples at tt.
+   * - DR-6
+     - At ff_hot the off current of 256 sg13_lv cells gives 2 to 8 uA, so the 1 uA standby stretch
+       row cannot be met.
+     - Minor, stretch row
+     - None. The row stays printed as unmet, and a standby mode is future work.
+     - The power bench's standby_ua at ff_hot, printed.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - SAE taken as a delayed clock gated by CE_L and not WE_L stays high for about 0.5 ns after
+       CLK falls. When the latches reopen after a write and WE_L drops, SAE pulses while the
+       bitlines precharge and DOUT takes the written word, or an arbitrary one after a CE-low
+       cycle.
+     - Corrupts held DOUT
+     - SAE is the AND of CLK itself, the delayed clock and the latched read enable, so it falls
+       with CLK, well before LOPEN rises.
+     - The array bench checks that DOUT holds the last read through 16 writes and one CE-low
+       cycle (row dout_hold). The core bench prints sae_lopen_ns, the time from SAE low to LOPEN
+       high (row sae_before_lopen).
+   * - SR-2
+     - No transistor bench checks that healthy cells work with TM_NOASSIST set. A collapsing read
+       SNM at VDD even improves rsnm_gain.
+     - Tester rejects good parts
+     - The core bench counts row 0's wrong cells after every TM_NOASSIST write and read, and the
+       snm bench prints the read SNM at VDD.
+     - Rows noassist_data and assist_data on the core bench at every corner, and rsnm_vdd
+       (mean − 3 sigma above zero) on the snm bench at every corner.
