@@ -9,7 +9,7 @@ CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells netlists generated check signoff test clean
+.PHONY: all cells netlists generated check signoff test sa_pair clean
 
 all: array
 
@@ -33,6 +33,15 @@ generated: netlists
 # array bench at typical
 array: netlists
 	signoff sim $(CONFIG) array --corner tt
+
+# sense amplifier offset with mismatch on the input pair alone, outside sign-off
+sa_pair: cells
+	@mkdir -p build/sa_pair
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sa_pair/
+	{ cat build/cells/sa.spice build/cells/inv_4.spice; \
+	  sed -n '/^\.subckt sg13g2_buf_1 /,/^\.ends/p' $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice; } \
+	| sed -e '/^\.end$$/d' -e '/^X/{/^XMNI[LR] /!s/$$/ mm_ok=0/}' > build/sa_pair/cells.spice
+	cd build/sa_pair && PDK=ihp-sg13g2 ngspice -b ../../benches/sa_pair.sp | tee run.log
 
 # own tests
 check: netlists

@@ -24,3 +24,24 @@ sweep. For a cell whose low level sits above the other side's threshold (one sta
 gap still changes sign once, so both "lobes" read about 700 mV. Each lobe is now taken on its own
 side of u = 0 with the sign that a real lobe has, and the sweep stays inside the square of the
 supply. A collapsed cell now reads below zero (tests/test_snm.tcl).
+
+## TG1's turn-off step lifted the boost
+
+The first driver opened TG1 at cutoff with nothing to cancel its channel charge. On a write the
+floating wordline stepped about 50 mV above VDD before BST rose, so alpha grew towards the 150 mV
+limit at fs_hot. A PMOS charge dummy (source and drain on WL, gate driven opposite to TG1's PMOS)
+now takes that charge back, and WL sits about 5 mV above VDD before the boost at tt.
+
+## Hold dip cancelled by the bitline precharge
+
+With BST falling at the plan's time, the dip came while the precharge was pulling the written
+bitline back to VDD. That swing couples about 30 mV into WL through the 16 access devices and
+left a dip of 26 to 35 mV. Two weak long-channel pull-ups now hold the shape tap, and so BST,
+about 2.5 ns after WLIN falls, after the bitlines have settled. The dip is now 50 to 69 mV over
+the five corners (core bench).
+
+## Boost capacitor smaller than budgeted
+
+The plan's Cb of 2.7 to 3.0 fF put alpha over the 130 mV design bound at fs_hot, because the
+wordline's own capacitance seen by the boost came out near 27 fF. Cb is 1.2 um by 1.2 um
+(about 2.35 fF), which gives alpha from 82 mV (sf_cold) to 110 mV (fs_hot).
