@@ -45,3 +45,11 @@ the five corners (core bench).
 The plan's Cb of 2.7 to 3.0 fF put alpha over the 130 mV design bound at fs_hot, because the
 wordline's own capacitance seen by the boost came out near 27 fF. Cb is 1.2 um by 1.2 um
 (about 2.35 fF), which gives alpha from 82 mV (sf_cold) to 110 mV (fs_hot).
+
+## Array bench slower than budgeted
+
+The plan budgeted about 20 s of CPU a cycle and 25 min a corner for the array bench. The macro
+costs about 35 to 45 s a cycle with gear integration at reltol 1e-4, and the 65-cycle run took
+43 min at tt and 51 to 52 min at each other corner with all eight cores busy. A 60 min time-out
+left too little margin, so the array bench's limit is 90 min. CI's wall time grows to match (see
+the README).
