@@ -49,10 +49,10 @@ First review
      - The full-array run takes about 25 min a corner, over the default 30 min run limit at the
        slow corners.
      - Degrades margin
-     - The array bench has 65 cycles with a 60 min limit and tmax of 0.5 ns, saves only the nodes
+     - The array bench has 65 cycles with a 90 min limit and tmax of 0.5 ns, saves only the nodes
        it measures, and carries no fault. Idle and active current moved to the short power
        bench.
-     - The CI log's time for each array run, recorded in the README.
+     - The time of each array run in the CI log (46 to 48 min), recorded in the README.
    * - DR-5
      - A sense amplifier sized for the input pair's VT mismatch alone reaches 11 to 13 mV of offset
        sigma once the pair's beta and the latch are counted.
