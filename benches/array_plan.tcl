@@ -118,17 +118,15 @@ proc array_plan::judge {values vdd} {
     set split {}
     foreach measure [measures] {
         lassign $measure name kind index column bit
-        if {![dict exists $values [expr {$kind eq "split" ? "bt[string range $name 2 end]" : $name}]]} {
-            if {$kind eq "access"} {
-                incr access_misses
-                continue
-            }
-            error "array: no value for $name in the simulation log"
-        }
         if {$kind eq "split"} {
             set value [split_value $values $name]
-        } else {
+        } elseif {[dict exists $values $name]} {
             set value [dict get $values $name]
+        } elseif {$kind eq "access"} {
+            incr access_misses
+            continue
+        } else {
+            error "array: no value for $name in the simulation log"
         }
         if {$value eq "failed"} {
             if {$kind eq "access"} {
