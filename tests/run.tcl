@@ -4,7 +4,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set passed 0
 set failed 0
-set misses {}
 
 proc check {name script expected} {
     global passed failed

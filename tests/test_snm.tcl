@@ -68,3 +68,31 @@ check "missing bench fails" {
     set root $saved
     string match "*couldn't open*" $message
 } 1
+
+# half cells of the bench against the bitcell schematic
+proc device_sizes {text pattern} {
+    set sizes {}
+    foreach {all name width length} [regexp -all -inline -nocase $pattern $text] {
+        dict set sizes [string tolower $name] "$width $length"
+    }
+    return $sizes
+}
+
+check "snm half cells match the bitcell's sizes" {
+    set channel [open [file join $root cells bitcell.sch]]
+    set schematic [read $channel]
+    close $channel
+    set channel [open [file join $root benches snm.sp]]
+    set bench [read $channel]
+    close $channel
+    set cell [device_sizes $schematic {name=M(P[UDG][LR]) l=(\S+) w=(\S+)}]
+    set halves [device_sizes $bench {\nx(p[udg][lr]) \S+ \S+ \S+ \S+ sg13_lv_\w+ w=(\S+) l=(\S+)}]
+    set mismatched {}
+    dict for {name size} $cell {
+        lassign $size length width
+        if {![dict exists $halves $name] || [dict get $halves $name] ne "$width $length"} {
+            lappend mismatched $name
+        }
+    }
+    list [dict size $cell] $mismatched
+} {6 {}}
