@@ -210,13 +210,14 @@ xcwna na 0 cparasitic c=19f
 + v(xo10.q)=0 v(xo10.qb)={vdd} v(xo11.q)={vdd} v(xo11.qb)=0 v(xo12.q)=0 v(xo12.qb)={vdd}
 + v(xo13.q)={vdd} v(xo13.qb)=0 v(xo14.q)=0 v(xo14.qb)={vdd} v(xo15.q)={vdd} v(xo15.qb)=0
 
-.save v(vdd) v(clk) v(wlin0) v(wl0) v(wden) v(lopen) v(sae) v(xcore.xrow.xmlwd.cutoff)
+.save v(vdd) v(clk) v(wlin0) v(wl0) v(wden) v(lopen) v(sae) v(dout0) v(xcore.xrow.xmlwd.cutoff)
 + v(xcore.xrow.xmlwd.shape) v(xcore.xrow.xmlwd.bst) v(xcore.xrow.xc0.q) v(xcore.xrow.xc1.q) v(xcore.xrow.xc2.q)
 + v(xcore.xrow.xc3.q) v(xcore.xrow.xc4.q) v(xcore.xrow.xc5.q) v(xcore.xrow.xc6.q)
 + v(xcore.xrow.xc7.q) v(xcore.xrow.xc8.q) v(xcore.xrow.xc9.q) v(xcore.xrow.xc10.q)
 + v(xcore.xrow.xc11.q) v(xcore.xrow.xc12.q) v(xcore.xrow.xc13.q) v(xcore.xrow.xc14.q)
 + v(xcore.xrow.xc15.q)
-.tran 0.01n 405n 0 0.05n
+* Idle phases dominate the points at a smaller tmax, and 0.5 ns gives the same figures.
+.tran 0.01n 405n 0 0.5n
 
 .control
 run
@@ -251,6 +252,11 @@ meas tran r3_peak max v(wl0) from=155n to=180n
 meas tran r3_low find v(wl0) at=179.5n
 meas tran r3_sae_low when v(sae)=$&half fall=1 td=179n
 meas tran r3_lopen_high when v(lopen)=$&half rise=1 td=179n
+
+* access times, DOUT0 falling in cycle 3 and rising in cycle 5
+meas tran r3_dout when v(dout0)=$&half fall=1 td=154n
+meas tran r5_clk when v(clk)=$&half rise=1 td=254n
+meas tran r5_dout when v(dout0)=$&half rise=1 td=254n
 
 * dips after each access with the assist on
 meas tran d0_min min v(wl0) from=30n to=40n
@@ -319,6 +325,8 @@ let wl_low_time = (w_wl_low - w_clk_fall) * 1e9
 let wden_low_time = (w_wden_low - w_clk_fall) * 1e9
 let lopen_high_time = (w_lopen_high - w_clk_fall) * 1e9
 let sae_lopen = (r3_lopen_high - r3_sae_low) * 1e9
+let access3 = (r3_dout - r3_clk) * 1e9
+let access5 = (r5_dout - r5_clk) * 1e9
 echo "alpha_mv = $&alpha"
 echo "wl_cutoff_mv = $&cutoff_gap"
 echo "wl_preshape_mv = $&preshape"
@@ -337,6 +345,8 @@ echo "t_wl_low_ns = $&wl_low_time"
 echo "t_wden_low_ns = $&wden_low_time"
 echo "t_lopen_high_ns = $&lopen_high_time"
 echo "sae_lopen_ns = $&sae_lopen"
+echo "t_access_ns = $&access3"
+echo "t_access_ns = $&access5"
 echo "assist_errors = $&errors_assist"
 echo "noassist_errors = $&errors_noassist"
 .endc

@@ -28,8 +28,6 @@ set bitlines "[bus BL $columns] [bus BLB $columns]"
 set text "* row: wordline driver and 16 bitcells\n$banner\n"
 append text ".subckt row WLIN WR NA WL $bitlines VDD VSS\n"
 append text "xmlwd WLIN WR NA WL VDD VSS mlwd\n\n"
-append text "* wordline wire over 16 cells\n"
-append text "xcwl WL VSS cparasitic c=6f\n\n"
 append text "* cells\n"
 for {set column 0} {$column < $columns} {incr column} {
     append text "xc$column BL$column BLB$column WL VDD VSS bitcell\n"
@@ -94,6 +92,11 @@ append text "\n* rows, row 0 in the core\n"
 append text "xcore WLIN0 WR NA WL0 $bitlines SAE DOUT0 VDD VSS core\n"
 for {set row 1} {$row < $rows} {incr row} {
     append text "xrow$row WLIN$row WR NA WL$row $bitlines VDD VSS row\n"
+}
+append text "\n* wordline wire over 16 cells, rows 1 to 15\n"
+append text "* Row 0's wire is in the drawn core's extraction.\n"
+for {set row 1} {$row < $rows} {incr row} {
+    append text "xcwl$row WL$row VSS cparasitic c=6f\n"
 }
 append text "\n* columns\n"
 for {set column 0} {$column < $columns} {incr column} {

@@ -61,6 +61,24 @@ xrow13 WLIN13 WR NA WL13 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 
 xrow14 WLIN14 WR NA WL14 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 VDD VSS row
 xrow15 WLIN15 WR NA WL15 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 VDD VSS row
 
+* wordline wire over 16 cells, rows 1 to 15
+* Row 0's wire is in the drawn core's extraction.
+xcwl1 WL1 VSS cparasitic c=6f
+xcwl2 WL2 VSS cparasitic c=6f
+xcwl3 WL3 VSS cparasitic c=6f
+xcwl4 WL4 VSS cparasitic c=6f
+xcwl5 WL5 VSS cparasitic c=6f
+xcwl6 WL6 VSS cparasitic c=6f
+xcwl7 WL7 VSS cparasitic c=6f
+xcwl8 WL8 VSS cparasitic c=6f
+xcwl9 WL9 VSS cparasitic c=6f
+xcwl10 WL10 VSS cparasitic c=6f
+xcwl11 WL11 VSS cparasitic c=6f
+xcwl12 WL12 VSS cparasitic c=6f
+xcwl13 WL13 VSS cparasitic c=6f
+xcwl14 WL14 VSS cparasitic c=6f
+xcwl15 WL15 VSS cparasitic c=6f
+
 * columns
 xpre0 PCH_B BL0 BLB0 VDD precharge
 xwd0 WDEN D_L0 BL0 BLB0 VDD VSS wrdrv
