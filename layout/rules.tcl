@@ -3,7 +3,8 @@
 
 # The layout comes as flat CIF from Magic's gdsii output style (layers DIFF, PSD, NWELL, MET1 to
 # MET5, MET7 for TopMetal2). Only boxes are read, because Magic writes every Manhattan shape as
-# boxes; a call, a polygon or any other statement stops the script.
+# boxes. The one call allowed is that of the top symbol; any other call, a polygon or any other
+# statement stops the script.
 
 namespace eval rules {
     # N+ areas outside a well and their substrate ties (LU.b)
@@ -33,6 +34,7 @@ proc rules::parse {text} {
     set layers [dict create]
     set scale 0.01
     set layer ""
+    set inside 0
     set statements [split [regsub -all {\([^)]*\)} $text ""] ";"]
     foreach statement $statements {
         set statement [string trim $statement]
@@ -41,10 +43,16 @@ proc rules::parse {text} {
         switch -regexp -- [lindex $words 0] {
             {^DS$} {
                 if {[llength $words] != 4} {error "bad DS statement: $statement"}
+                if {$inside} {error "nested symbol definition: $statement"}
                 lassign $words - - numerator denominator
                 set scale [expr {0.01 * $numerator / double($denominator)}]
+                set inside 1
             }
-            {^DF$} - {^E$} - {^9[0-9]*$} {}
+            {^DF$} {set inside 0}
+            {^C$} {
+                if {$inside || [llength $words] != 2} {error "hierarchical layout, flatten it first: $statement"}
+            }
+            {^E} - {^9[0-9]*$} {}
             {^L$} {
                 if {[llength $words] != 2} {error "bad layer statement: $statement"}
                 set layer [lindex $words 1]
@@ -77,16 +85,19 @@ proc rules::parse {text} {
 proc rules::subtract {a b} {
     lassign $a ax0 ay0 ax1 ay1
     lassign $b bx0 by0 bx1 by1
-    if {$bx0 >= $ax1 || $bx1 <= $ax0 || $by0 >= $ay1 || $by1 <= $ay0} {
+    if {$bx0 >= $ax1 - 1e-6 || $bx1 <= $ax0 + 1e-6 || $by0 >= $ay1 - 1e-6 || $by1 <= $ay0 + 1e-6} {
         return [list $a]
     }
+    # Drop slivers left by rounding where two edges coincide
     set parts {}
-    if {$by0 > $ay0} {lappend parts [list $ax0 $ay0 $ax1 $by0]}
-    if {$by1 < $ay1} {lappend parts [list $ax0 $by1 $ax1 $ay1]}
+    if {$by0 > $ay0 + 1e-6} {lappend parts [list $ax0 $ay0 $ax1 $by0]}
+    if {$by1 < $ay1 - 1e-6} {lappend parts [list $ax0 $by1 $ax1 $ay1]}
     set y0 [expr {max($ay0, $by0)}]
     set y1 [expr {min($ay1, $by1)}]
-    if {$bx0 > $ax0} {lappend parts [list $ax0 $y0 $bx0 $y1]}
-    if {$bx1 < $ax1} {lappend parts [list $bx1 $y0 $ax1 $y1]}
+    if {$y1 > $y0 + 1e-6} {
+        if {$bx0 > $ax0 + 1e-6} {lappend parts [list $ax0 $y0 $bx0 $y1]}
+        if {$bx1 < $ax1 - 1e-6} {lappend parts [list $bx1 $y0 $ax1 $y1]}
+    }
     return $parts
 }
 
@@ -111,7 +122,7 @@ proc rules::intersect_all {boxes masks} {
             set iy0 [expr {max($y0, $my0)}]
             set ix1 [expr {min($x1, $mx1)}]
             set iy1 [expr {min($y1, $my1)}]
-            if {$ix0 < $ix1 && $iy0 < $iy1} {lappend result [list $ix0 $iy0 $ix1 $iy1]}
+            if {$ix0 < $ix1 - 1e-6 && $iy0 < $iy1 - 1e-6} {lappend result [list $ix0 $iy0 $ix1 $iy1]}
         }
     }
     return $result
@@ -228,16 +239,28 @@ proc rules::space_check {layers} {
                 set run_y [expr {min($ay1, $by1) - max($ay0, $by0)}]
                 if {$run_x > 1e-6 && $run_y < -1e-6} {
                     set gap [expr {-$run_y}]
-                    set run $run_x
+                    set space [list [expr {max($ax0, $bx0)}] [expr {min($ay1, $by1)}] \
+                        [expr {min($ax1, $bx1)}] [expr {max($ay0, $by0)}]]
+                    set along 0
                 } elseif {$run_y > 1e-6 && $run_x < -1e-6} {
                     set gap [expr {-$run_x}]
-                    set run $run_y
+                    set space [list [expr {min($ax1, $bx1)}] [expr {max($ay0, $by0)}] \
+                        [expr {max($ax0, $bx0)}] [expr {min($ay1, $by1)}]]
+                    set along 1
                 } else {
                     continue
                 }
-                if {$run > $least_run && $gap < $spacing - 1e-6} {
-                    lappend violations [format "%s: %.3f um beside a %.3f um line over %.3f um at (%.2f, %.2f), needs %.2f um" \
-                        $layer $gap [expr {max($a_width, $b_width)}] $run $ax0 $ay0 $spacing]
+                if {$gap >= $spacing - 1e-6} continue
+
+                # Count only the stretch of the gap that no metal of the layer fills
+                foreach open [subtract_all [list $space] [intersect_all $boxes [list $space]]] {
+                    lassign $open x0 y0 x1 y1
+                    set run [expr {$along ? $y1 - $y0 : $x1 - $x0}]
+                    set across [expr {$along ? $x1 - $x0 : $y1 - $y0}]
+                    if {$run > $least_run + 1e-6 && $across > $gap - 1e-6} {
+                        lappend violations [format "%s: %.3f um beside a %.3f um line over %.3f um at (%.2f, %.2f), needs %.2f um" \
+                            $layer $gap [expr {max($a_width, $b_width)}] $run $x0 $y0 $spacing]
+                    }
                 }
             }
         }
@@ -265,7 +288,11 @@ proc rules::main {path} {
     puts "rules: $lines metal boxes checked for wide-line spacing"
     foreach line $space_violations {puts "rules: $line"}
 
-    puts "lu_worst_um = [format %.3f $worst]"
+    if {$worst == Inf} {
+        puts "rules: no substrate tie at all"
+    } else {
+        puts "lu_worst_um = [format %.3f $worst]"
+    }
     puts "lu_violations = [llength $tie_violations]"
     puts "wide_space_violations = [llength $space_violations]"
 }

@@ -51,3 +51,6 @@ check "missing layout fails" {rules_run no_such_layout} "error: *no layout at*"
 check "garbled layout fails" {rules_run garbled} "error: *bad box*"
 check "empty layout fails" {rules_run empty} "error: *no geometry*"
 check "metal without transistors fails" {rules_run m1_gap0p23_run1p1} "error: *no N+ area*"
+check "gap filled by a third box" {spacing m1_gap_filled} 0
+check "notch beside a bridge" {spacing m1_notch} 1
+check "P+ in a well of two boxes is no tie" {rules_run tie_split_well} "lu_violations 1 *"
