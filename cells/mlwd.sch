@@ -200,10 +200,10 @@ C {lab_pin.sym} 1780 900 0 0 {name=l122 lab=RDB}
 C {lab_pin.sym} 1820 930 0 1 {name=l123 lab=WL}
 C {lab_pin.sym} 1820 900 0 1 {name=l124 lab=VDD}
 T {TG2 PMOS, weak so that sf and fs move the read level alike} 1860 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 900 0 0 {name=C1 model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 900 0 0 {name=C1 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 870 0 1 {name=l125 lab=WL}
 C {lab_pin.sym} 2400 930 0 1 {name=l126 lab=BST}
-T {boost capacitor Cb, 2.35 fF, top plate on WL and the bottom plate with its substrate load on the driven BST} 2460 890 0 0 0.2 0.2 {}
+T {boost capacitor Cb, 4.1 fF for the drawn wordline of about 40 fF, top plate on WL and the bottom plate with its substrate load on the driven BST} 2460 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MNSR l=0.7u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l127 lab=WL}
 C {lab_pin.sym} -20 1100 0 0 {name=l128 lab=RD}

@@ -26,6 +26,8 @@ set bitlines "[bus BL $columns] [bus BLB $columns]"
 
 # row: driver and cells
 set text "* row: wordline driver and 16 bitcells\n$banner\n"
+append text "* The core's leaves are included here, so that the drawn core's schematic is whole.\n"
+append text ".include ../build/cells/mlwd.spice\n.include ../build/cells/bitcell.spice\n\n"
 append text ".subckt row WLIN WR NA WL $bitlines VDD VSS\n"
 append text "xmlwd WLIN WR NA WL VDD VSS mlwd\n\n"
 append text "* cells\n"
@@ -37,7 +39,7 @@ write_level row $text
 
 # core: row 0 and one sense amplifier
 set text "* core: row 0 and the sense amplifier of column 0\n$banner\n"
-append text ".include row.spice\n\n"
+append text ".include row.spice\n.include ../build/cells/sa.spice\n\n"
 append text ".subckt core WLIN WR NA WL $bitlines SAE DOUT0 VDD VSS\n"
 append text "xrow WLIN WR NA WL $bitlines VDD VSS row\n"
 append text "xsa0 SAE BL0 BLB0 DOUT0 VDD VSS sa\n"

@@ -1,6 +1,10 @@
 * row: wordline driver and 16 bitcells
 * Typed out by netlist/levels.tcl; edit that script, not this file.
 
+* The core's leaves are included here, so that the drawn core's schematic is whole.
+.include ../build/cells/mlwd.spice
+.include ../build/cells/bitcell.spice
+
 .subckt row WLIN WR NA WL BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 VDD VSS
 xmlwd WLIN WR NA WL VDD VSS mlwd
 
