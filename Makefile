@@ -3,13 +3,14 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIG   := signoff/sram16x16.toml
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells netlists generated check signoff test sa_pair clean
+.PHONY: all cells netlists layout rules generated check signoff test sa_pair crossings tolerance clean
 
 all: array
 
@@ -25,6 +26,25 @@ build/cells/%.spice: cells/%.sch
 netlists: cells
 	tclsh netlist/levels.tcl
 	tclsh benches/array_gen.tcl
+
+# drawn core: Magic database, flat CIF for the own rule script
+layout: build/layout/core.mag
+
+build/layout/core.mag: layout/core.tcl layout/bitcell.tcl layout/mlwd.tcl layout/sa.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/core.tcl </dev/null > core.log 2>&1 || { tail -20 core.log; exit 1; }
+	@test -s build/layout/core.cif || { echo "Magic wrote no core.cif (see build/layout/core.log)"; exit 1; }
+
+# LU.b and wide-metal spacing on the drawn core; stands in for the rules bench, which signoff
+# refuses because a layout measurement reads no netlist
+rules: layout
+	tclsh layout/rules.tcl build/layout/core.cif | tee build/rules.log
+	@grep -qx 'lu_violations = 0' build/rules.log && grep -qx 'wide_space_violations = 0' build/rules.log \
+	    || { echo "rules: violations on the drawn core (see build/rules.log)"; exit 1; }
+
+# picture of the drawn core for the documents
+doc/core_layout.png: build/layout/core.mag layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=$@
 
 # committed generated files must equal fresh ones
 generated: netlists
@@ -43,12 +63,25 @@ sa_pair: cells
 	| sed -e '/^\.end$$/d' -e '/^X/{/^XMNI[LR] /!s/$$/ mm_ok=0/}' > build/sa_pair/cells.spice
 	cd build/sa_pair && PDK=ihp-sg13g2 ngspice -b ../../benches/sa_pair.sp | tee run.log
 
+# short benches at the crossings outside the five corners, recorded in doc/crossings.md
+crossings: netlists layout
+	@mkdir -p build
+	signoff run signoff/runs/crossings.toml --only spec | tee build/crossings.log
+
+# core figures at reltol 1e-4 and 3e-5, recorded in doc/failures.md
+tolerance: netlists layout
+	@mkdir -p build
+	signoff sim $(CONFIG) core --corner tt
+	signoff sim signoff/runs/tolerance.toml core --corner tt
+	tclsh benches/tolerance.tcl build/signoff/sram16x16.sim.core/spec/core/tt/run.log \
+	    build/signoff/tolerance.sim.core/spec/core/tt/run.log alpha_mv dip_mv t_access_ns | tee build/tolerance.log
+
 # own tests
 check: netlists
 	tclsh tests/run.tcl
 
 # every configuration; OPEN and PASS pass, FAIL and ERROR stop
-signoff: netlists
+signoff: netlists layout
 	@echo "== pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
@@ -57,7 +90,7 @@ signoff: netlists
 	    case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$verdict"; exit 1;; esac; \
 	done
 
-test: generated check signoff
+test: generated check rules signoff
 
 clean:
 	rm -rf build
