@@ -68,13 +68,16 @@ crossings: netlists layout
 	@mkdir -p build
 	signoff run signoff/runs/crossings.toml --only spec | tee build/crossings.log
 
-# core figures at reltol 1e-4 and 3e-5, recorded in doc/failures.md
+# core figures at the core bench's reltol 3e-5 and at 1e-5, recorded in doc/failures.md
 tolerance: netlists layout
-	@mkdir -p build
 	signoff sim $(CONFIG) core --corner tt
-	signoff sim signoff/runs/tolerance.toml core --corner tt
+	rm -rf build/tolerance && cp -r build/signoff/sram16x16.sim.core/spec/core/tt build/tolerance
+	sed -i 's/^\.options reltol=3e-5$$/.options reltol=1e-5/' build/tolerance/run.sp
+	@grep -qx '.options reltol=1e-5' build/tolerance/run.sp || { echo "tolerance: the core deck sets no reltol of 3e-5"; exit 1; }
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/tolerance/
+	cd build/tolerance && PDK=ihp-sg13g2 ngspice -b run.sp > tight.log 2>&1
 	tclsh benches/tolerance.tcl build/signoff/sram16x16.sim.core/spec/core/tt/run.log \
-	    build/signoff/tolerance.sim.core/spec/core/tt/run.log alpha_mv dip_mv t_access_ns | tee build/tolerance.log
+	    build/tolerance/tight.log alpha_mv dip_mv t_access_ns | tee build/tolerance.log
 
 # own tests
 check: netlists

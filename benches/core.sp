@@ -216,7 +216,10 @@ xcwna na 0 cparasitic c=19f
 + v(xcore.xrow.xc7.q) v(xcore.xrow.xc8.q) v(xcore.xrow.xc9.q) v(xcore.xrow.xc10.q)
 + v(xcore.xrow.xc11.q) v(xcore.xrow.xc12.q) v(xcore.xrow.xc13.q) v(xcore.xrow.xc14.q)
 + v(xcore.xrow.xc15.q)
-* Idle phases dominate the points at a smaller tmax, and 0.5 ns gives the same figures.
+* The hold dip moves 3 % from reltol 1e-4 to 1e-5 and 1.1 % from 3e-5, so this bench runs tighter
+* than the others. Idle phases dominate the points at a smaller tmax, and 0.5 ns gives the same
+* figures.
+.options reltol=3e-5
 .tran 0.01n 405n 0 0.5n
 
 .control
