@@ -83,15 +83,20 @@ tolerance: netlists layout
 check: netlists
 	tclsh tests/run.tcl
 
-# every configuration; OPEN and PASS pass, FAIL and ERROR stop
+# every configuration, side by side, since the macro's array runs set the wall time
+# OPEN and PASS pass, FAIL and ERROR stop.
 signoff: netlists layout
 	@echo "== pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 	@for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config | tee build/signoff.$$(basename $$config .toml).log; \
-	    verdict=$$(tail -n 1 build/signoff.$$(basename $$config .toml).log); \
-	    case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$verdict"; exit 1;; esac; \
-	done
+	    echo "== signoff run $$config started"; \
+	    signoff run $$config > build/signoff.$$(basename $$config .toml).log 2>&1 & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	    log=build/signoff.$$(basename $$config .toml).log; \
+	    echo "== signoff run $$config"; cat $$log; \
+	    verdict=$$(tail -n 1 $$log); \
+	    case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$verdict"; status=1;; esac; \
+	done; exit $$status
 
 test: generated check rules signoff
 

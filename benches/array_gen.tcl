@@ -98,7 +98,8 @@ for {set column 0} {$column < $columns} {incr column} {
     append saves " v(dout$column) v(xm.bl$column) v(xm.blb$column)"
 }
 puts $out ".save $saves"
-puts $out ".tran 0.05n [ns [array_plan::stop_time]] 0 0.5n"
+puts $out "* The switching phases set the steps, so a tmax of 2 ns only shortens the idle phases."
+puts $out ".tran 0.05n [ns [array_plan::stop_time]] 0 2n"
 puts $out ""
 puts $out "* DOUT samples, access times and bitline splits"
 foreach measure [array_plan::measures] {
