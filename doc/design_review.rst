@@ -43,8 +43,9 @@ First review
      - Blocks alpha
      - Alpha is the boost plus the shortfall at cutoff plus TG1's turn-off step. WL must be within
        5 mV of VDD at cutoff, and shape follows cutoff by at least 0.1 ns.
-     - Core bench alpha_mv, wl_cutoff_mv and wl_preshape_mv at all five corners. The crossing
-       runs outside CI are not built yet and are listed as pending.
+     - Core bench alpha_mv, wl_cutoff_mv and wl_preshape_mv at all five corners on the
+       extracted core, and the crossing runs of ``make crossings`` (doc/crossings.md), which put
+       cap bcs against ss and fs when cold and cap wcs against ff and sf when hot.
    * - DR-4
      - The full-array run takes about 25 min a corner, over the default 30 min run limit at the
        slow corners.
@@ -98,3 +99,49 @@ Second review
        snm bench prints the read SNM at VDD.
      - Rows noassist_data and assist_data on the core bench at every corner, and rsnm_vdd
        (mean − 3 sigma above zero) on the snm bench at every corner.
+
+Review of the layout and model plan
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - A model that judges read disturb at V_low passes a cell that flips during the read peak,
+       because every read starts at full height.
+     - Wrong verdicts from the model
+     - The model compares a cell's disturb level with the read peak in both modes.
+     - Not built yet. The model and its tests are listed in signoff/pending.
+   * - LR-2
+     - CI takes about twice the first estimate, and the extracted core and the faults add to it.
+     - Degrades margin
+     - The core bench steps at tmax 0.5 ns (the same figures at tt in 117 s against 230 s). The
+       layout fault is in the core's configuration and names DRC, so no fault reruns the array.
+     - The CI wall time recorded in the README.
+   * - LR-3
+     - Probes of inner core nets could find no vector on the extracted netlist.
+     - Can block every core row
+     - Every probed net is labelled in its block (CUTOFF, SHAPE, BST, Q and QB), and the core bench
+       was run on the extracted core at tt before anything else.
+     - The core bench on the extracted core at all five corners in CI. signoff renames each probe
+       (xcore.xrow.xmlwd.cutoff to xcore.xrow_xmlwd_cutoff) and every one found its vector.
+   * - LR-4
+     - A bist bench with no corner cannot take the model's parameters from block simulations.
+     - Breaks the model's parameter rule
+     - The bist bench repeats the block simulations at tt.
+     - Not built yet. The controller and its bench are listed in signoff/pending.
+   * - LR-5
+     - A bitcell mirrored about its vertical axis shorts Q to QB, and a shared-diffusion ABBA row
+       of the StrongARM's NMOS latch pair shorts its outputs to the pair's drains.
+     - Blocks LVS
+     - The bitcell is point-symmetric about its centre. The NMOS latch pair is drawn as separate
+       islands in ABBA order with dummy islands, and the dummy loads are copied to the other side.
+     - LVS of the drawn core (173 devices and 40 ports match). The drawn amplifier's offset was
+       run once outside CI, on its extracted netlist at tt with 20 fixed-seed samples (sigma
+       6.4 mV, nominal -2.1 mV); CI's sa rows hold the schematic amplifier.

@@ -53,3 +53,45 @@ costs about 35 to 45 s a cycle with gear integration at reltol 1e-4, and the 65-
 43 min at tt and 51 to 52 min at each other corner with all eight cores busy. A 60 min time-out
 left too little margin, so the array bench's limit is 90 min. CI's wall time grows to match (see
 the README).
+
+## Boost lost on the drawn wordline
+
+The first extraction of the drawn core gave alpha = 65 mV at tt, against 117 mV on the schematic
+without its wire estimate. The drawn wordline carries about 23 fF of wiring (7.8 fF to VSS through
+the Metal2 ground straps and poly, 2.5 fF to the VDD rail under the Metal3 line, 4.3 fF inside the
+driver), where the schematic had estimated 6 fF. Cb grew from 1.2 um to 1.6 um square (2.35 fF to
+4.10 fF), chosen from the extracted netlist with only Cb changed (87.7 mV at sf_cold, 119.8 mV at
+fs_hot). The core bench on the extracted core now gives 88.6 to 121.0 mV over the five corners.
+
+## Sense amplifier offset from its own dummies
+
+The first drawn amplifier showed a systematic offset of about 16.6 mV on its extracted netlist at
+tt. Dummies that share a diffusion with a signal net must sit on that net to be dropped by the LVS,
+so they loaded PL and OUTR only, and the offset moves by about 14 mV per fF on PL and PR and 16 mV
+per fF on OUTL and OUTR. PR and OUTL now carry copies of the same dummy loads, and each NMOS latch
+device has islands of both orientations. The extracted amplifier's nominal offset is -2.1 mV.
+
+Note that Magic gives each shorted dummy the junction area of most of its net and its partner none.
+The error is the same on both sides, but it slows the extracted amplifier by about 0.1 ns.
+
+## Rule script read rounding slivers as substrate ties
+
+With the middle tie strip left out, the own rule script still reported no LU.b violation. Where an
+n-well is written as two boxes that meet inside a P+ diffusion, subtracting them in turn left a
+P+ strip about 1e-16 um high outside the well, which counted as a tie. Pieces thinner than 1e-6 um are now
+dropped, and a known-answer case (tie_split_well) keeps it so.
+
+## Rule script flagged its own strips
+
+On the first drawn core the rule script reported Metal1 spacings of 5 nm and 0.1 um where Magic's
+CIF had cut one shape into strips with other strips between them. Only the part of a gap that no
+metal of the layer fills now counts as a spacing, with a known-answer case for a filled gap and one
+for a notch beside a bridge.
+
+## Hold dip not settled at the sign-off tolerance
+
+The dip on the extracted core at tt read 66.3 to 67.3 mV with gear at reltol 1e-4, 68.0 to 68.3 mV
+at 3e-5 and 68.7 to 68.9 mV at 1e-5, while alpha moved 0.4 % and the access time 0.2 % from 1e-4 to
+3e-5. A smaller tmax (0.05 ns) at 1e-4 did not move the dip, so the error is the tolerance and not
+the time step. The core bench now sets reltol 3e-5 for itself, and `make tolerance` runs it once
+more at 1e-5 and prints the change of alpha, dip and access time.
