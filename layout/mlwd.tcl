@@ -156,6 +156,17 @@ proc mlwd::inverter {xg l wn wp} {
     return [list [lindex $n 2] [lindex $p 2]]
 }
 
+# Inverter with a minimum gate, its input pad on one level wired from the
+# previous stage's output, and its output stacked to another level
+proc mlwd::stage {x wn wp level from out_level} {
+    lassign [inverter $x 0.13 $wn $wp] n p
+    pad [expr {$x - 0.09}] $level 0
+    hwire metal1 $from [expr {$x - 0.09}] $level 0.3
+    set out [expr {($n + $p) / 2.0}]
+    stack $out $out_level
+    return $out
+}
+
 # NAND3 of unit gates, inputs counted from the VSS end of the stack,
 # each pad on the given level.  The output bar runs 0.25 um beside the
 # last contact to clear the last input pad; returns the bar centre.
@@ -269,11 +280,7 @@ proc mlwd::draw {} {
     set hop [lindex $p 2]
 
     set x [expr {$x + 3.42}]
-    lassign [inverter $x 0.13 0.3 0.6] n p
-    pad [expr {$x - 0.09}] $yc 0
-    hwire metal1 $hop [expr {$x - 0.09}] $yc 0.3
-    set cutoff [expr {($n + $p) / 2.0}]
-    stack $cutoff $ya
+    set cutoff [stage $x 0.3 0.6 $yc $hop $ya]
 
     set x [expr {$x + 1.05}]
     lassign [inverter $x 0.7 0.15 0.3] n p
@@ -282,11 +289,7 @@ proc mlwd::draw {} {
     set hop [expr {max($n, $p)}]
 
     set x [expr {$x + 1.62}]
-    lassign [inverter $x 0.13 0.6 1.2] n p
-    pad [expr {$x - 0.09}] $yb 0
-    hwire metal1 $hop [expr {$x - 0.09}] $yb 0.3
-    set shape [expr {($n + $p) / 2.0}]
-    stack $shape $ye
+    set shape [stage $x 0.6 1.2 $yb $hop $ye]
 
     # Build EN1 = NAND3(NAB, CUTOFF, WLIN), then EN1B and DUM
     set x 15.05
@@ -295,18 +298,10 @@ proc mlwd::draw {} {
     stack $en1 $ya
 
     set x [expr {$x + 2.10}]
-    lassign [inverter $x 0.13 0.6 0.3] n p
-    pad [expr {$x - 0.09}] $ya 0
-    hwire metal1 $en1 [expr {$x - 0.09}] $ya 0.3
-    set en1b [expr {($n + $p) / 2.0}]
-    stack $en1b $yf
+    set en1b [stage $x 0.6 0.3 $ya $en1 $yf]
 
     set x [expr {$x + 1.05}]
-    lassign [inverter $x 0.13 0.3 0.6] n p
-    pad [expr {$x - 0.09}] $yb 0
-    hwire metal1 $en1b [expr {$x - 0.09}] $yb 0.3
-    set dum [expr {($n + $p) / 2.0}]
-    stack $dum $yg
+    set dum [stage $x 0.3 0.6 $yb $en1b $yg]
 
     # Build RDB = NAND3(NAB, WRB, WLIN), then RD
     set x 19.25
@@ -315,11 +310,7 @@ proc mlwd::draw {} {
     stack $rdb $yd
 
     set x [expr {$x + 2.10}]
-    lassign [inverter $x 0.13 0.3 0.6] n p
-    pad [expr {$x - 0.09}] $yd 0
-    hwire metal1 $rdb [expr {$x - 0.09}] $yd 0.3
-    set rd [expr {($n + $p) / 2.0}]
-    stack $rd $y0
+    set rd [stage $x 0.3 0.6 $yd $rdb $y0]
 
     # Build X = NAND2(SHAPE, NAB).  The PMOS pair shares its VDD
     # contact, so the diffusion steps from 1.2 um to 0.6 um there.

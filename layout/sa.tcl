@@ -57,6 +57,13 @@ proc sa_layout::gate_contact {x y} {
     rect pc $x-0.08 $y-0.08 $x+0.08 $y+0.08
 }
 
+# Join a gate contact to a vertical Metal2 bus on a Metal1 bar
+proc sa_layout::gate_to_bus {x bus y} {
+    gate_contact $x $y
+    rect m1 [expr {min($x, $bus - 0.145)}] $y-0.08 [expr {max($x, $bus + 0.145)}] $y+0.08
+    via1 $bus $y
+}
+
 # Draw a diffusion column with horizontal gates, listed bottom to top as
 # {s name length} for a contacted region or {g name length} for a gate.
 # Every gate runs on by reach beyond both diffusion edges to end in a pad.
@@ -237,14 +244,10 @@ proc sa_layout::draw {} {
             via1 1.2 $y
         }
         foreach y [list $y_bottom $y_top] {
-            gate_contact 2.31 $y
-            rect m1 1.055 $y-0.08 2.31 $y+0.08
-            via1 1.2 $y
+            gate_to_bus 2.31 1.2 $y
         }
         foreach y [list $x_bottom $x_top] {
-            gate_contact 4.89 $y
-            rect m1 4.89 $y-0.08 6.145 $y+0.08
-            via1 6.0 $y
+            gate_to_bus 4.89 6.0 $y
         }
         rect m1 4.58 $d2-0.08 6.145 $d2+0.08
         via1 6.0 $d2
@@ -377,14 +380,10 @@ proc sa_layout::draw {} {
         }
         via1 4.2 $d2
         foreach y [list $a_bottom $a_top] {
-            gate_contact 2.185 $y
-            rect m1 1.055 $y-0.08 2.185 $y+0.08
-            via1 1.2 $y
+            gate_to_bus 2.185 1.2 $y
         }
         foreach y [list $b_bottom $b_top] {
-            gate_contact 5.015 $y
-            rect m1 5.015 $y-0.08 6.145 $y+0.08
-            via1 6.0 $y
+            gate_to_bus 5.015 6.0 $y
         }
         set tail_low [expr {$d3 - 0.145}]
         set bus_high [expr {$e0 + 0.145}]
