@@ -61,7 +61,8 @@ without its wire estimate. The drawn wordline carries about 23 fF of wiring (7.8
 the Metal2 ground straps and poly, 2.5 fF to the VDD rail under the Metal3 line, 4.3 fF inside the
 driver), where the schematic had estimated 6 fF. Cb grew from 1.2 um to 1.6 um square (2.35 fF to
 4.10 fF), chosen from the extracted netlist with only Cb changed (87.7 mV at sf_cold, 119.8 mV at
-fs_hot). The core bench on the extracted core now gives 88.6 to 121.0 mV over the five corners.
+fs_hot). In the CI run on commit 15b2cdf the core bench on the extracted core gives 89.1 to
+121.0 mV over the five corners.
 
 ## Sense amplifier offset from its own dummies
 
