@@ -77,8 +77,10 @@ proc core_layout::draw {} {
     set sa_height [height sa]
     set sae_box [label_box sa SAE]
     set dout_box [label_box sa DOUT]
-    set sa_bl [expr {([lindex [label_box sa BL] 0] + [lindex [label_box sa BL] 2]) / 2.0}]
-    set sa_blb [expr {([lindex [label_box sa BLB] 0] + [lindex [label_box sa BLB] 2]) / 2.0}]
+    lassign [label_box sa BL] x1 - x2
+    set sa_bl [expr {($x1 + $x2) / 2.0}]
+    lassign [label_box sa BLB] x1 - x2
+    set sa_blb [expr {($x1 + $x2) / 2.0}]
     set sa_vdd [label_box sa VDD]
     foreach name {WLIN WR NA} {
         set input_box($name) [label_box mlwd $name]
@@ -147,15 +149,12 @@ proc core_layout::draw {} {
         incr index
     }
     tag WL metal3 34.20 $wl_low 34.60 $wl_high 4
-    for {set column 0} {$column < 16} {incr column} {
-        set x [expr {$row_x + [lindex $bitcell_layout::bl_x $column]}]
-        tag BL$column metal2 [expr {$x - 0.10}] [expr {$row_y + 2.50}] [expr {$x + 0.10}] [expr {$row_y + 2.70}] \
-            [expr {$column + 5}]
-    }
-    for {set column 0} {$column < 16} {incr column} {
-        set x [expr {$row_x + [lindex $bitcell_layout::blb_x $column]}]
-        tag BLB$column metal2 [expr {$x - 0.10}] [expr {$row_y + 0.50}] [expr {$x + 0.10}] [expr {$row_y + 0.70}] \
-            [expr {$column + 21}]
+    foreach {name lines y first} [list BL $bitcell_layout::bl_x 2.50 5 BLB $bitcell_layout::blb_x 0.50 21] {
+        for {set column 0} {$column < 16} {incr column} {
+            set x [expr {$row_x + [lindex $lines $column]}]
+            tag $name$column metal2 [expr {$x - 0.10}] [expr {$row_y + $y}] [expr {$x + 0.10}] [expr {$row_y + $y + 0.20}] \
+                [expr {$column + $first}]
+        }
     }
     lassign $sae_box x1 y1 x2 y2
     tag SAE metal3 [expr {$sa_x + $x1}] [expr {$sa_y + $y1}] [expr {$sa_x + $x2}] [expr {$sa_y + $y2}] 37
