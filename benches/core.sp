@@ -225,6 +225,11 @@ xcwna na 0 cparasitic c=19f
 .control
 run
 echo "core: simulation done, measuring"
+
+* wordline for the datasheet, one time point a line with the names on top
+set wr_singlescale
+set wr_vecnames
+wrdata wordline.txt v(wl0)
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 
@@ -260,6 +265,10 @@ meas tran r3_lopen_high when v(lopen)=$&half rise=1 td=179n
 meas tran r3_dout when v(dout0)=$&half fall=1 td=154n
 meas tran r5_clk when v(clk)=$&half rise=1 td=254n
 meas tran r5_dout when v(dout0)=$&half rise=1 td=254n
+
+* sense enable in the same reads
+meas tran r3_sae when v(sae)=$&half rise=1 td=154n
+meas tran r5_sae when v(sae)=$&half rise=1 td=254n
 
 * dips after each access with the assist on
 meas tran d0_min min v(wl0) from=30n to=40n
@@ -330,6 +339,8 @@ let lopen_high_time = (w_lopen_high - w_clk_fall) * 1e9
 let sae_lopen = (r3_lopen_high - r3_sae_low) * 1e9
 let access3 = (r3_dout - r3_clk) * 1e9
 let access5 = (r5_dout - r5_clk) * 1e9
+let sae_time3 = (r3_sae - r3_clk) * 1e9
+let sae_time5 = (r5_sae - r5_clk) * 1e9
 echo "alpha_mv = $&alpha"
 echo "wl_cutoff_mv = $&cutoff_gap"
 echo "wl_preshape_mv = $&preshape"
@@ -350,6 +361,8 @@ echo "t_lopen_high_ns = $&lopen_high_time"
 echo "sae_lopen_ns = $&sae_lopen"
 echo "t_access_ns = $&access3"
 echo "t_access_ns = $&access5"
+echo "t_sae_ns = $&sae_time3"
+echo "t_sae_ns = $&sae_time5"
 echo "assist_errors = $&errors_assist"
 echo "noassist_errors = $&errors_noassist"
 .endc

@@ -5,6 +5,7 @@ sa offset and resolution
 .param vcm = {vdd - 0.075}
 .param preset = {vd >= 0 ? -0.1 : 0.1}
 .param rsource = 10k
+.param cwire = 10f
 
 vsupply vdd 0 {vdd}
 
@@ -30,7 +31,7 @@ xcsae sae 0 cparasitic c=20f
 * sense amplifier and its load
 xsa sae bl blb dout vdd 0 sa
 xload doutbuf dout vdd 0 sg13g2_buf_1
-xcdout dout 0 cparasitic c=10f
+xcdout dout 0 cparasitic c={cwire}
 
 .save v(vdd) v(bl) v(blb) v(sae) v(dout)
 .tran 10p 11n
@@ -42,6 +43,8 @@ set num_threads=1
 let failures = 0
 let t_rise = 0
 let t_fall = 0
+let t_rise_heavy = 0
+let t_fall_heavy = 0
 let split_loss = 0
 let common_drop = 0
 let half = 0
@@ -95,13 +98,35 @@ while index < 4
   let index = index + 1
 end
 
+* time the 150 mV reads again under a 40 fF wire, then put the 10 fF wire back
+* The two loads give the output's drive resistance. The offset search runs on the 10 fF wire.
+alterparam cwire = 40f
+alterparam vd = 0.15
+reset
+tran 10p 11n
+let half = v(vdd)[0] / 2
+meas tran t_heavy_rise trig v(sae) val=$&half rise=2 targ v(dout) val=$&half td=7n cross=1 > /dev/null
+let t_rise_heavy = t_heavy_rise
+alterparam vd = -0.15
+reset
+tran 10p 11n
+let half = v(vdd)[0] / 2
+meas tran t_heavy_fall trig v(sae) val=$&half rise=2 targ v(dout) val=$&half td=7n cross=1 > /dev/null
+let t_fall_heavy = t_heavy_fall
+alterparam cwire = 10f
+
 * report resolution and kickback
 let t_sense_rise_ns = t_rise * 1e9
 let t_sense_fall_ns = t_fall * 1e9
+let t_sense_rise_heavy_ns = t_rise_heavy * 1e9
+let t_sense_fall_heavy_ns = t_fall_heavy * 1e9
 let kickback_split_mv = split_loss * 1000
 let kickback_common_mv = common_drop * 1000
 let sense_errors = failures
+let c_wire_ff = 10
+let c_wire_heavy_ff = 40
 print t_sense_rise_ns t_sense_fall_ns kickback_split_mv kickback_common_mv sense_errors
+print t_sense_rise_heavy_ns t_sense_fall_heavy_ns c_wire_ff c_wire_heavy_ff
 
 * bisect for the input that flips DOUT
 while step < 13

@@ -1,0 +1,86 @@
+#!/usr/bin/env tclsh
+# Model against transistors
+
+source [file join [file dirname [file normalize [info script]]] blocks.tcl]
+
+namespace eval model_bench {
+    variable root $blocks::root
+}
+
+# Return the rising and falling access times of a read log, after its own checks
+proc model_bench::access {text source} {
+    set figures [blocks::figures $text]
+    foreach name {t_rise_ns t_fall_ns wrong_bits} {
+        set $name [blocks::one $figures $source $name]
+    }
+    if {$wrong_bits != 0} {error "the $source read returned $wrong_bits wrong bits"}
+    if {[dict exists $figures rises]} {
+        foreach name {rises falls} {
+            set count [blocks::one $figures $source $name]
+            if {$count != 16} {error "the $source read moved DOUT $count times in its $name, not 16"}
+        }
+    }
+    foreach name {t_rise_ns t_fall_ns} {
+        if {[set $name] <= 0} {error "the $source read gave $name = [set $name]"}
+    }
+    return [dict create rise $t_rise_ns fall $t_fall_ns]
+}
+
+# Return the larger relative error of the model's rising and falling access, in percent
+proc model_bench::error_pct {model transistors} {
+    set worst 0.0
+    foreach direction {rise fall} {
+        foreach side {model transistors} {
+            if {![dict exists [set $side] $direction]} {error "no $direction time from the $side"}
+            set value [dict get [set $side] $direction]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "the $side gave a $direction time of '$value'"
+            }
+        }
+        set reference [dict get $transistors $direction]
+        set relative [expr {abs([dict get $model $direction] - $reference) / $reference * 100.0}]
+        if {$relative > $worst} {set worst $relative}
+    }
+    return $worst
+}
+
+proc model_bench::main {} {
+    variable root
+    set folder [file normalize [blocks::environment SIGNOFF_DIR]]
+
+    # block figures and the model's parameters
+    blocks::main $folder
+
+    # short read on the transistor macro
+    puts "model: reading word 0 on the transistor macro"
+    flush stdout
+    set deck [blocks::deck [file join $root benches model_read.sp] \
+        [blocks::environment SIGNOFF_HEADER] [blocks::environment SIGNOFF_NETLIST]]
+    set transistors [access [blocks::run $deck $folder model_read] transistors]
+
+    # the same read on the model
+    puts "model: reading word 0 on the model in Icarus"
+    flush stdout
+    set program [file join $folder model_read.vvp]
+    set compile [file join $folder iverilog.log]
+    if {[catch {exec iverilog -g2012 -o $program -f [file join $folder params.f] \
+            [file join $root model sram16x16.sv] [file join $root tb model_read_tb.sv] >& $compile}]} {
+        error "Icarus did not compile the model bench; see $compile"
+    }
+    set log [file join $folder model_read_tb.log]
+    if {[catch {exec vvp -n $program >& $log}]} {error "the model bench stopped; see $log"}
+    set model [access [blocks::read_text $log] model]
+
+    puts "t_model_rise_ns = [format %.4f [dict get $model rise]]"
+    puts "t_model_fall_ns = [format %.4f [dict get $model fall]]"
+    puts "t_macro_rise_ns = [format %.4f [dict get $transistors rise]]"
+    puts "t_macro_fall_ns = [format %.4f [dict get $transistors fall]]"
+    puts "access_error_pct = [format %.2f [error_pct $model $transistors]]"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {model_bench::main} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,2 @@
+.temp 25
+.param vdd=1.2
