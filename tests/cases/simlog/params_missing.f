@@ -1,0 +1,2 @@
++define+SRAM_VDD=1.2
++define+SRAM_READ_PEAK_RATIO=1.004

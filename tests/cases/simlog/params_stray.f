@@ -1,0 +1,4 @@
++define+SRAM_VDD=1.2
++incdir+model
++define+SRAM_ALPHA_MV=96.31
++define+SRAM_READ_PEAK_RATIO=1.004
