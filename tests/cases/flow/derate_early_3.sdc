@@ -1,0 +1,3 @@
+create_clock -name clk -period 50 [get_ports clk]
+set_timing_derate -early 0.97
+set_timing_derate -late 1.05
