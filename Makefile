@@ -10,7 +10,7 @@ CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells netlists layout rules generated check signoff test sa_pair crossings tolerance clean
+.PHONY: all cells netlists layout rules generated check signoff test sa_pair crossings tolerance plots clean
 
 all: array
 
@@ -45,6 +45,11 @@ rules: layout
 # picture of the drawn core for the documents
 doc/core_layout.png: build/layout/core.mag layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=$@
+
+# datasheet plots from a whole sign-off run of the macro's configuration
+RUN ?= build/signoff/sram16x16
+plots:
+	tclsh doc/plots.tcl $(RUN) doc
 
 # committed generated files must equal fresh ones
 generated: netlists

@@ -70,6 +70,9 @@ rvl vl 0 1meg
 
 .tran 10p 6n
 .control
+* curves for the datasheet, one sweep point a line with the names on top
+set wr_singlescale
+set wr_vecnames
 run
 
 * lowered level of the read wordline
@@ -90,6 +93,7 @@ set u_end = $&u_end
 * missing lobe reads negative and a collapsed cell cannot pass.
 alter vcwl dc = $&vlow_v
 dc vu $u_start $u_end 0.002
+wrdata butterfly_low.txt v(qrin) v(qr) v(ql) v(qlin)
 let gap = v(vr) - v(vl)
 let left = v(u) lt 0
 let low_lobe_a_mv = 1000 * vecmax(gap * left - (1 - left)) / sqrt(2)
@@ -103,6 +107,7 @@ set rsnm_low = $&rsnm_low_mv
 
 alter vcwl dc = $vdd_level
 dc vu $u_start $u_end 0.002
+wrdata butterfly_vdd.txt v(qrin) v(qr) v(ql) v(qlin)
 let gap = v(vr) - v(vl)
 let left = v(u) lt 0
 let vdd_lobe_a_mv = 1000 * vecmax(gap * left - (1 - left)) / sqrt(2)

@@ -116,8 +116,14 @@ Review of the layout and model plan
      - A model that judges read disturb at V_low passes a cell that flips during the read peak,
        because every read starts at full height.
      - Wrong verdicts from the model
-     - The model compares a cell's disturb level with the read peak in both modes.
-     - Not built yet. The model and its tests are listed in signoff/pending.
+     - The model compares a cell's disturb level with the read peak in both modes. With
+       TM_NOASSIST the wordline stays at VDD after the peak, so the model takes the higher of the
+       two there. A cell that passes only with assist is one whose write trip level lies between
+       VDD and VDD + alpha.
+     - The model's tests in tests/test_model.tcl: a trip level between VDD and VDD + alpha writes
+       with assist and fails without it, a disturb level below the read peak flips in both modes,
+       and healthy cells pass both. The bist bench flags a cell with its disturb level 10 mV below
+       the read peak in both modes.
    * - LR-2
      - CI takes about twice the first estimate, and the extracted core and the faults add to it.
      - Degrades margin
@@ -134,8 +140,12 @@ Review of the layout and model plan
    * - LR-4
      - A bist bench with no corner cannot take the model's parameters from block simulations.
      - Breaks the model's parameter rule
-     - The bist bench repeats the block simulations at tt.
-     - Not built yet. The controller and its bench are listed in signoff/pending.
+     - The bist bench is a command of its own at tt. It repeats the core and sa block simulations
+       (benches/blocks.tcl), and the testbench places its weak cells from that run's alpha and read
+       peak.
+     - The bist bench at tt in CI (rows march_assist, march_noassist and bist_bench): a cell with
+       its trip level at VDD + alpha/2 is flagged with TM_NOASSIST set and passed with assist, and
+       cells 20 mV outside the assist window on either side get the opposite verdicts.
    * - LR-5
      - A bitcell mirrored about its vertical axis shorts Q to QB, and a shared-diffusion ABBA row
        of the StrongARM's NMOS latch pair shorts its outputs to the pair's drains.
