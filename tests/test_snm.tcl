@@ -29,7 +29,11 @@ proc snm_run {deck} {
     set channel [open [file join $folder case.sp] w]
     puts $channel $deck
     close $channel
-    catch {exec ngspice -b [file join $folder case.sp] 2>@1} log
+    # Run inside the case folder, where the deck writes its curves
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b case.sp 2>@1} log
+    cd $here
     file delete -force $folder
     set figures {}
     foreach line [split $log \n] {
