@@ -32,61 +32,42 @@ bias generator, reference or op-amp), so no stability or start-up row applies.
 
 ## Results
 
-All figures come from one CI run on a clean clone of commit 15b2cdf (`bash .ci/run` with an empty
-HOME, started 2026-12-24 04:49 UTC, verdicts SIGNOFF OPEN for both signoff/sram16x16.toml and
-signoff/core.toml). "Extracted core" means that row 0's driver and cells and column 0's amplifier
-come from the layout and the rest of the macro from the schematic. "Worst at" is the corner that
-gave the worst value over tt, ss_cold, ff_hot, sf_cold and fs_hot.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its figure, corner and
+source, with the pins, timing and plots. All of it comes from one CI run on a clean clone of
+commit 9597b06 (`bash .ci/run` with an empty HOME, started 2026-12-24 07:29 UTC). It took 3285 s
+on 8 cores and ended SIGNOFF PASS for signoff/sram16x16.toml and SIGNOFF OPEN for
+signoff/core.toml.
 
-| row | limit | figure | worst at | from | status |
-|---|---|---|---|---|---|
-| pattern_tt: read errors, checkerboard and inverse, 256 bits | 0 | 0 | tt | extracted core, array bench | met |
-| pattern: the same at every corner | 0 | 0 | all five | extracted core, array bench | met |
-| pattern_bits: bits compared in one run | ≥ 512 | 512 | all five | extracted core, array bench | met |
-| access: CLK edge to DOUT at 50 % | ≤ 5 ns | 3.03 ns (1.84 ns at ff_hot) | ss_cold | extracted core, array bench | met |
-| bl_split: least bitline split at SAE | ≥ 80 mV | 1083 mV | ss_cold | extracted core, array bench | met |
-| rsnm_low: read SNM at V_low, mean − 3σ of 100 | ≥ 100 mV | 428 mV | ff_hot | schematic, snm bench | met |
-| rsnm_gain: SNM at V_low over SNM at VDD (stretch) | ≥ 1.5 | 1.95 | tt | schematic, snm bench | met |
-| sa_offset: offset sigma of 100 | ≤ 10 mV | 7.53 mV | tt | schematic, sa bench | met |
-| alpha: write boost above VDD | 50 to 150 mV | 89.1 to 121.0 mV | sf_cold, fs_hot | extracted core, core bench | met |
-| hold_dip: dip below ground | 20 to 200 mV | 55.3 to 81.2 mV | ss_cold, fs_hot | extracted core, core bench | met |
-| read_low: V_low over VDD | ≤ 0.5 | 0.158 to 0.248 | ff_hot | extracted core, core bench | met |
-| noassist: WL distance from VDD with TM_NOASSIST | ≤ 30 mV | 19.2 mV | sf_cold | extracted core, core bench | met |
-| idd: average current, write and read alternating | ≤ 150 uA | 63.7 uA | tt | extracted core, power bench | met |
-| standby: clock stopped (stretch) | ≤ 1 uA | 2.64 uA | ff_hot | extracted core, power bench | unmet, printed |
-| alpha_core: write boost, core configuration | 50 to 150 mV | 89.1 to 121.0 mV | sf_cold, fs_hot | extracted core, core bench | met |
-| model_access: model against transistors | ≤ 15 % | none | | model not built | pending |
-| march_assist, march_noassist, bist_bench | 0 | none | | controller not built | pending |
-| bist_reset | 0 | none | | reset test not built | pending |
-| flow_period, flow_derate, flow setup and hold slacks, flow_route | as locked | none | | flow run not built | pending |
+| part | rows | result |
+|---|---|---|
+| array on transistors, extracted core | pattern_tt, pattern, pattern_bits, access, bl_split, dout_hold | met at all five corners; access 3.03 ns at worst (ss_cold) |
+| wordline levels, extracted core | alpha, alpha_core, hold_dip, read_low, noassist, assist_data, noassist_data, sae_before_lopen | met at all five corners |
+| bitcell and sense amplifier, schematic | rsnm_low, rsnm_vdd, rsnm_gain, sa_offset, sa_sense | met |
+| power, extracted core | idd, standby | idd met (63.7 uA); standby 2.64 uA against 1 uA, a stretch row printed as unmet |
+| real-number model | model_access | 4.37 % at tt |
+| self-test controller | march_assist, march_noassist, bist_bench, bist_reset | 0 fails, 0 wrong verdicts, 0 unknown outputs |
+| stock flow of the controller | flow_period, flow_derate, flow slacks, flow_route | 50 ns, 5 %, slack at least 0.156 ns (hold, fast), 0 violations |
+| drawn core | DRC, LVS | no error; 173 devices and 40 ports match |
+| own rule rows | tie_distance, wide_metal_space | 0 in `make rules`; open in signoff as "tool:" rows |
 
-The drawn core has zero DRC errors in the kit's KLayout deck and matches its schematic in LVS
-(173 devices and 40 ports) in the same run. Both planted faults were caught: a tie strip left out
-of row 0 fails the kit's DRC (signoff names LU.a), and crossed sense-amplifier inputs give 4 wrong
-decisions of 4 in the sa bench at every corner (sa_sense).
+The four planted faults were caught in that run:
 
-The project adds rows of its own from its design review (doc/design_review.rst):
+| fault | patch | caught by |
+|---|---|---|
+| sense-amplifier inputs crossed | tests/faults/sa_inputs_crossed.patch | sa_sense, 4 wrong decisions at every corner |
+| tie strip left out of row 0 | tests/faults/tie_strip_left_out.patch | the kit's DRC (LU.a), core configuration |
+| SAE driver's last stage inv_1 instead of inv_16 | tests/faults/sae_driver_undersized.patch | model_access, 15.85 % at tt |
+| first descending March C- element run ascending | tests/faults/march_down_order_lost.patch | bist_bench, 1755 wrong verdicts |
 
-| row | limit | figure | worst at | from | status |
-|---|---|---|---|---|---|
-| rsnm_vdd: read SNM with WL at VDD, mean − 3σ of 100 | > 0 mV | 169 mV | fs_hot | schematic, snm bench | met |
-| noassist_data: row 0 cells wrong after TM_NOASSIST writes and reads | 0 | 0 | all five | extracted core, core bench | met |
-| assist_data: row 0 cells wrong after assisted writes and reads | 0 | 0 | all five | extracted core, core bench | met |
-| sae_before_lopen: SAE low to LOPEN high after CLK falls | > 0 ns | 1.00 ns | ff_hot | extracted core, core bench | met |
-| dout_hold: DOUT bits lost through writes and a CE-low cycle | 0 | 0 | all five | extracted core, array bench | met |
-| sa_sense: wrong decisions at ±80 and ±150 mV splits | 0 | 0 | all five | schematic, sa bench | met |
-| tie_distance: N+ areas over 20 um from a substrate tie (LU.b) | 0 | 0, farthest 17.5 um | | drawn core, `make rules` | met; open in signoff (below) |
-| wide_metal_space: spacings under the wide-line rules | 0 | 0 | | drawn core, `make rules` | met; open in signoff (below) |
+The undersized SAE driver moves the model's CLK-to-SAE figure by 0.5 ns, and its slow edge also
+slows the amplifiers in the macro, which the sa bench does not see. The catch is narrow (15.85 %
+against 15 %), but the run is deterministic.
 
 signoff refuses the rules bench, because a command bench must read the extracted netlist and the
 rule script reads the drawn layout. Its two rows stand in signoff/pending with a reason starting
-"tool:", and `make rules`, which CI runs, holds the same two figures at zero. The model, the
-controller, its reset test, its flow and the two faults that come with them are listed there too,
-and CI prints the list.
-
-CI took 2981 s (50 min) on 8 cores in that run. Each array run took 46 to 49 min and sets the wall
-time, and the core configuration and every other bench ran beside them. The array's one ngspice
-thread a corner is what keeps CI from the 30 min aim.
+"tool:", and `make rules`, which CI runs, holds both at zero. Nothing else is pending. The array
+runs, 46 to 49 min each with one ngspice thread, set CI's wall time and keep it from the 30 min
+aim.
 
 ### Timing at tt
 
@@ -96,7 +77,7 @@ sa benches. Every ordering that the macro needs holds at all five corners.
 | event | tt |
 |---|---|
 | WL at 50 % after CLK rises | 0.91 ns |
-| WL within 5 mV of VDD at cutoff on a write | 0.9 mV above VDD |
+| SAE at 50 % after CLK rises | 1.70 ns |
 | DOUT after SAE, rising and falling (sa bench) | 0.35 ns, 0.40 ns |
 | WL below 0.1 V after CLK falls | 0.88 ns |
 | WDEN low after CLK falls | 1.09 ns |
@@ -154,6 +135,8 @@ the schematic-only design (doc/failures.md).
 | `make tolerance` | the core bench at tt at its own reltol and at 1e-5, with the change of alpha, dip and access time |
 | `make doc/core_layout.png` | the picture of the drawn core, with KLayout |
 | `make sa_pair` | the amplifier's offset with mismatch on its input pair alone |
+| `make plots` | the datasheet's plots from a whole sign-off run (RUN=build/signoff/sram16x16) |
+| `tclsh flow/run.tcl` | the stock flow of the controller into build/flow/, with its slacks and route violations |
 
 CI (`.ci/run`) installs what the machine image lacks and calls `make test`.
 
@@ -163,20 +146,10 @@ SIGNOFF OPEN means that everything that failed stands in signoff/pending, with i
 
 ## Pins
 
-| pin | direction | function |
-|---|---|---|
-| CLK | input | the rising edge starts an access, the high phase is the access, the low phase precharges |
-| CE | input | chip enable, latched at CLK rise; with CE low no wordline rises and DOUT holds |
-| WE | input | 1 writes, 0 reads, latched at CLK rise |
-| A0 to A3 | input | row address, latched at CLK rise |
-| DIN0 to DIN15 | input | write data, latched at CLK rise |
-| DOUT0 to DOUT15 | output | read data, valid t_access after CLK rise and held until the next read |
-| TM_NOASSIST | input | static test pin; 1 holds every accessed wordline at plain VDD |
-| VDD, VSS | supply | one supply for array and periphery, substrate at VSS |
-
-The input latches are transparent only while CLK is low and precharge is on, so you may change
-the inputs 0.3 ns after the rising edge. Buses are written as separate pins (A0, DIN0, ...) because
-ngspice node names do not take brackets.
+The pins, their timing and the self-test controller's ports are in the datasheet. The input
+latches are transparent only while CLK is low and precharge is on, so you may change the inputs
+0.3 ns after the rising edge. Buses are written as separate pins (A0, DIN0, ...) in SPICE, because
+ngspice node names do not take brackets, and as vectors in the model and the controller.
 
 ## Files
 
@@ -185,7 +158,11 @@ ngspice node names do not take brackets.
 | cells/ | xschem leaf cells, each size with its reason beside the device |
 | netlist/ | SPICE levels: ctrl (hand-written); row, core, dec4to16 and the macro, typed out by netlist/levels.tcl |
 | layout/ | Magic scripts of the core and its blocks, the own rule script and the picture script |
-| benches/ | ngspice benches array, power, core, snm and sa; the array deck is typed out by benches/array_gen.tcl |
+| benches/ | ngspice benches array, power, core, snm and sa (the array deck is typed out by benches/array_gen.tcl), and the command benches model, bist and reset |
+| model/ | the real-number SystemVerilog model of the macro |
+| rtl/ | the March C- self-test controller |
+| tb/ | Icarus testbenches: March C- on the model, the reset test, the model's short read |
+| flow/ | the stock ORFS flow of the controller and its timing at the slow and fast corners |
 | signoff/ | the limits copies, the macro's and the core's configurations, their shared parts, the crossing configuration and the pending list |
 | tests/ | tests of the project's own measurement code (runner tests/run.tcl), their cases, and the planted faults |
-| doc/ | design review table, design failures, crossing runs and the layout picture |
+| doc/ | datasheet and its plots (made by doc/plots.tcl), design review table, design failures, crossing runs and the layout picture |

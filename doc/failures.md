@@ -96,3 +96,11 @@ at 3e-5 and 68.7 to 68.9 mV at 1e-5, while alpha moved 0.4 % and the access time
 3e-5. A smaller tmax (0.05 ns) at 1e-4 did not move the dip, so the error is the tolerance and not
 the time step. The core bench now sets reltol 3e-5 for itself, and `make tolerance` runs it once
 more at 1e-5 and prints the change of alpha, dip and access time.
+
+## Model returned unknown data on every access
+
+The first model checked its inputs with `$isunknown({CE, WE, A, TM_NOASSIST})`. Icarus 13 returns
+1 for `$isunknown` of a concatenation even when every bit is known, so every access drove DOUT to
+x, and the first reset test counted 2227 unknown controller outputs. The model now tests the XOR
+reduction of the same bits against x, and the model's tests check that a known read returns its
+word.
