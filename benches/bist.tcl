@@ -9,45 +9,35 @@ set parameters {
     SRAM_R_OUT_FALL_KOHM SRAM_ALPHA_MV SRAM_READ_PEAK_RATIO SRAM_READ_LOW_RATIO SRAM_DIP_MV SRAM_T_WL_NS
 }
 
-proc fail {message} {
+proc main {} {
+    global root parameters
+    set folder [simlog::folder]
+
+    # Simulate the blocks for the model's parameters
+    puts "bist: block simulations for the model's parameters"
+    simlog::run "the block simulations" [file join $folder blocks.log] tclsh [file join $root benches blocks.tcl] $folder
+    set params [file join $folder params.f]
+    dict for {name value} [simlog::defines [simlog::read_text $params "parameter file"] $parameters] {
+        puts "bist: $name $value"
+    }
+
+    # Compile and run the self-checking bench
+    puts "bist: compiling the controller, the model and tb/march_tb.sv"
+    set program [file join $folder march_tb.vvp]
+    simlog::run "iverilog" [file join $folder compile.log] iverilog -g2012 -o $program -c $params \
+        -I [file join $root tb] -s march_tb [file join $root model sram16x16.sv] \
+        [file join $root rtl march_bist.sv] [file join $root tb march_tb.sv]
+    set log [file join $folder march_tb.log]
+    simlog::run "the simulation" $log vvp -n $program
+
+    set text [simlog::read_text $log "simulation log"]
+    if {[catch {simlog::counts $text march_tb {fails_assist fails_noassist bench_failures}} message]} {
+        error "$message, see $log"
+    }
+    puts -nonewline $text
+}
+
+if {[catch main message]} {
     puts stderr "bist: $message"
     exit 1
 }
-
-# Run a program with its output in a log, and fail on a non-zero exit
-proc run {what log args} {
-    if {[catch {exec {*}$args > $log 2>@1} message]} {
-        fail "$what failed ($message), see $log"
-    }
-}
-
-if {![info exists env(SIGNOFF_DIR)]} {fail "SIGNOFF_DIR is not set"}
-set folder [file normalize $env(SIGNOFF_DIR)]
-file mkdir $folder
-
-# Simulate the blocks for the model's parameters
-puts "bist: block simulations for the model's parameters"
-run "the block simulations" [file join $folder blocks.log] tclsh [file join $root benches blocks.tcl] $folder
-set params [file join $folder params.f]
-if {[catch {simlog::defines [simlog::read_text $params "parameter file"] $parameters} values]} {
-    fail $values
-}
-dict for {name value} $values {
-    puts "bist: $name $value"
-}
-
-# Compile and run the self-checking bench
-puts "bist: compiling the controller, the model and tb/march_tb.sv"
-set program [file join $folder march_tb.vvp]
-run "iverilog" [file join $folder compile.log] iverilog -g2012 -o $program -c $params -s march_tb \
-    [file join $root model sram16x16.sv] [file join $root rtl march_bist.sv] [file join $root tb march_tb.sv]
-set log [file join $folder march_tb.log]
-run "the simulation" $log vvp -n $program
-
-if {[catch {
-    set text [simlog::read_text $log "simulation log"]
-    simlog::counts $text march_tb {fails_assist fails_noassist bench_failures}
-} message]} {
-    fail "$message, see $log"
-}
-puts -nonewline $text

@@ -63,7 +63,7 @@ proc model_bench::main {} {
     flush stdout
     set program [file join $folder model_read.vvp]
     set compile [file join $folder iverilog.log]
-    if {[catch {exec iverilog -g2012 -o $program -f [file join $folder params.f] \
+    if {[catch {exec iverilog -g2012 -o $program -I [file join $root tb] -f [file join $folder params.f] \
             [file join $root model sram16x16.sv] [file join $root tb model_read_tb.sv] >& $compile}]} {
         error "Icarus did not compile the model bench; see $compile"
     }

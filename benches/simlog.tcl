@@ -2,6 +2,22 @@
 
 namespace eval simlog {}
 
+# Return the bench's run folder, made if needed
+proc simlog::folder {} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {error "SIGNOFF_DIR is not set"}
+    set folder [file normalize $env(SIGNOFF_DIR)]
+    file mkdir $folder
+    return $folder
+}
+
+# Run a program with its output in a log, and fail on a non-zero exit
+proc simlog::run {what log args} {
+    if {[catch {exec {*}$args > $log 2>@1} message]} {
+        error "$what failed ($message), see $log"
+    }
+}
+
 proc simlog::read_text {path what} {
     if {![file readable $path]} {error "no $what at $path"}
     set channel [open $path]

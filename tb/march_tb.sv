@@ -1,5 +1,6 @@
 // March C- controller on the macro model
 `timescale 1ns/1ps
+`include "model_parameters.svh"
 
 module march_tb;
 
@@ -44,18 +45,7 @@ module march_tb;
     assign #1 a_pin   = A;
     assign #1 din_pin = DIN;
 
-    sram16x16 #(
-        .T_SAE_NS(`SRAM_T_SAE_NS),
-        .T_SENSE_RISE_NS(`SRAM_T_SENSE_RISE_NS),
-        .T_SENSE_FALL_NS(`SRAM_T_SENSE_FALL_NS),
-        .R_OUT_RISE_KOHM(`SRAM_R_OUT_RISE_KOHM),
-        .R_OUT_FALL_KOHM(`SRAM_R_OUT_FALL_KOHM),
-        .ALPHA_MV(`SRAM_ALPHA_MV),
-        .READ_PEAK_RATIO(`SRAM_READ_PEAK_RATIO),
-        .READ_LOW_RATIO(`SRAM_READ_LOW_RATIO),
-        .DIP_MV(`SRAM_DIP_MV),
-        .T_WL_NS(`SRAM_T_WL_NS)
-    ) macro (
+    sram16x16 #(`SRAM_MODEL_PARAMETERS) macro (
         .CLK(clk), .CE(ce_pin), .WE(we_pin), .A(a_pin), .DIN(din_pin), .DOUT(DOUT),
         .TM_NOASSIST(tm_pin), .VDD(vdd), .VSS(vss)
     );

@@ -1,5 +1,6 @@
 // Model read of word 0, as benches/model_read.sp reads the transistors
 `timescale 1ns/1ps
+`include "model_parameters.svh"
 
 module model_read_tb;
 
@@ -19,18 +20,7 @@ module model_read_tb;
     logic [15:0] din = PATTERN;
     wire [15:0] dout;
 
-    sram16x16 #(
-        .T_SAE_NS(`SRAM_T_SAE_NS),
-        .T_SENSE_RISE_NS(`SRAM_T_SENSE_RISE_NS),
-        .T_SENSE_FALL_NS(`SRAM_T_SENSE_FALL_NS),
-        .R_OUT_RISE_KOHM(`SRAM_R_OUT_RISE_KOHM),
-        .R_OUT_FALL_KOHM(`SRAM_R_OUT_FALL_KOHM),
-        .ALPHA_MV(`SRAM_ALPHA_MV),
-        .READ_PEAK_RATIO(`SRAM_READ_PEAK_RATIO),
-        .READ_LOW_RATIO(`SRAM_READ_LOW_RATIO),
-        .DIP_MV(`SRAM_DIP_MV),
-        .T_WL_NS(`SRAM_T_WL_NS)
-    ) macro (
+    sram16x16 #(`SRAM_MODEL_PARAMETERS) macro (
         .CLK(clk), .CE(ce), .WE(we), .A(a), .DIN(din), .DOUT(dout),
         .TM_NOASSIST(tm_noassist), .VDD(vdd), .VSS(vss)
     );

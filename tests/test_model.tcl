@@ -9,7 +9,7 @@ file mkdir $work
 proc simulate {name bench args} {
     global root work
     set program [file join $work $name.vvp]
-    exec iverilog -g2012 -o $program {*}$args [file join $root model sram16x16.sv] $bench 2>@1
+    exec iverilog -g2012 -o $program -I [file join $root tb] {*}$args [file join $root model sram16x16.sv] $bench 2>@1
     set figures [dict create]
     foreach line [split [exec vvp -n $program] \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {dict set figures $key $value}
