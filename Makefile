@@ -27,24 +27,30 @@ netlists: cells
 	tclsh netlist/levels.tcl
 	tclsh benches/array_gen.tcl
 
-# drawn core: Magic database, flat CIF for the own rule script
-layout: build/layout/core.mag
+# drawn core and macro: Magic databases, GDS, flat CIF for the own rule script, the macro's LEF
+LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 
-build/layout/core.mag: layout/core.tcl layout/bitcell.tcl layout/mlwd.tcl layout/sa.tcl
+layout: build/layout/sram16x16.mag
+
+build/layout/sram16x16.mag: $(LAYOUT_SCRIPTS)
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/core.tcl </dev/null > core.log 2>&1 || { tail -20 core.log; exit 1; }
 	@test -s build/layout/core.cif || { echo "Magic wrote no core.cif (see build/layout/core.log)"; exit 1; }
+	cd build/layout && $(MAGIC) ../../layout/macro.tcl </dev/null > macro.log 2>&1 || { tail -20 macro.log; exit 1; }
+	@test -s build/layout/sram16x16.cif || { echo "Magic wrote no sram16x16.cif (see build/layout/macro.log)"; exit 1; }
+	@test -s build/layout/sram16x16.lef || { echo "Magic wrote no sram16x16.lef (see build/layout/macro.log)"; exit 1; }
 
-# LU.b and wide-metal spacing on the drawn core; stands in for the rules bench, which signoff
-# refuses because a layout measurement reads no netlist
+# LU.b and wide-metal spacing on the flat drawn layouts, timed; signoff runs the same as its rules bench
 rules: layout
-	tclsh layout/rules.tcl build/layout/core.cif | tee build/rules.log
-	@grep -qx 'lu_violations = 0' build/rules.log && grep -qx 'wide_space_violations = 0' build/rules.log \
-	    || { echo "rules: violations on the drawn core (see build/rules.log)"; exit 1; }
+	@start=$$(date +%s); tclsh layout/rules.tcl build/layout/core.cif build/layout/sram16x16.cif | tee build/rules.log; \
+	    echo "rules: $$(( $$(date +%s) - start )) s"
 
-# picture of the drawn core for the documents
-doc/core_layout.png: build/layout/core.mag layout/plot.py
+# pictures of the drawn core and macro for the documents
+doc/core_layout.png: build/layout/sram16x16.mag layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=$@
+
+doc/macro_layout.png: build/layout/sram16x16.mag layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=build/layout/sram16x16.gds -rd png=$@
 
 # datasheet plots from a whole sign-off run of the macro's configuration
 RUN ?= build/signoff/sram16x16
@@ -75,13 +81,13 @@ crossings: netlists layout
 
 # core figures at the core bench's reltol 3e-5 and at 1e-5, recorded in doc/failures.md
 tolerance: netlists layout
-	signoff sim $(CONFIG) core --corner tt
-	rm -rf build/tolerance && cp -r build/signoff/sram16x16.sim.core/spec/core/tt build/tolerance
+	signoff sim signoff/core.toml core --corner tt
+	rm -rf build/tolerance && cp -r build/signoff/core.sim.core/spec/core/tt build/tolerance
 	sed -i 's/^\.options reltol=3e-5$$/.options reltol=1e-5/' build/tolerance/run.sp
 	@grep -qx '.options reltol=1e-5' build/tolerance/run.sp || { echo "tolerance: the core deck sets no reltol of 3e-5"; exit 1; }
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/tolerance/
 	cd build/tolerance && PDK=ihp-sg13g2 ngspice -b run.sp > tight.log 2>&1
-	tclsh benches/tolerance.tcl build/signoff/sram16x16.sim.core/spec/core/tt/run.log \
+	tclsh benches/tolerance.tcl build/signoff/core.sim.core/spec/core/tt/run.log \
 	    build/tolerance/tight.log alpha_mv dip_mv t_access_ns | tee build/tolerance.log
 
 # own tests
@@ -103,7 +109,7 @@ signoff: netlists layout
 	    case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$verdict"; status=1;; esac; \
 	done; exit $$status
 
-test: generated check rules signoff
+test: generated check signoff
 
 clean:
 	rm -rf build

@@ -31,7 +31,7 @@ namespace eval blocks {
         SRAM_T_SENSE_FALL_NS  {derived t_sense_fall_ns}
         SRAM_R_OUT_RISE_KOHM  {derived r_out_rise_kohm}
         SRAM_R_OUT_FALL_KOHM  {derived r_out_fall_kohm}
-        SRAM_ALPHA_MV         {core alpha_mv one}
+        SRAM_ALPHA_MV         {core alpha_mv min}
         SRAM_READ_PEAK_RATIO  {core read_peak_ratio max}
         SRAM_READ_LOW_RATIO   {core read_low_ratio max}
         SRAM_DIP_MV           {core dip_mv max}
@@ -328,11 +328,12 @@ proc blocks::main {folder} {
     file mkdir $folder
     set folder [file normalize $folder]
 
+    # The wordline figures come from the whole drawn macro, whose periphery sets the timing
     set logs {}
-    foreach bench {core sa} {
-        puts "blocks: running the $bench bench at [environment SIGNOFF_CORNER]"
+    foreach {bench file} {core wordline sa sa} {
+        puts "blocks: running the $bench bench ($file.sp) at [environment SIGNOFF_CORNER]"
         flush stdout
-        set text [deck [file join $root benches $bench.sp] $header $netlist]
+        set text [deck [file join $root benches $file.sp] $header $netlist]
         dict set logs $bench [figures [run $text $folder $bench]]
     }
 

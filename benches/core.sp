@@ -3,6 +3,7 @@ sram16x16 core: wordline shapes, write and read of row 0
 .include netlist/ctrl.spice
 .include netlist/dec4to16.spice
 .include netlist/core.spice
+.include netlist/bitcell_probe.spice
 
 * supplies
 vdd vdd 0 {vdd}
@@ -109,22 +110,22 @@ xpre15 pch_b bl15 blb15 vdd precharge
 xwd15 wden d_l15 bl15 blb15 vdd 0 wrdrv
 xsa15 sae bl15 blb15 dout15 vdd 0 sa
 
-* rows 1 to 15 on column 0, wordlines held low
-xo1 bl0 blb0 0 vdd 0 bitcell
-xo2 bl0 blb0 0 vdd 0 bitcell
-xo3 bl0 blb0 0 vdd 0 bitcell
-xo4 bl0 blb0 0 vdd 0 bitcell
-xo5 bl0 blb0 0 vdd 0 bitcell
-xo6 bl0 blb0 0 vdd 0 bitcell
-xo7 bl0 blb0 0 vdd 0 bitcell
-xo8 bl0 blb0 0 vdd 0 bitcell
-xo9 bl0 blb0 0 vdd 0 bitcell
-xo10 bl0 blb0 0 vdd 0 bitcell
-xo11 bl0 blb0 0 vdd 0 bitcell
-xo12 bl0 blb0 0 vdd 0 bitcell
-xo13 bl0 blb0 0 vdd 0 bitcell
-xo14 bl0 blb0 0 vdd 0 bitcell
-xo15 bl0 blb0 0 vdd 0 bitcell
+* rows 1 to 15 on column 0, wordlines held low, drawn cells with their nodes brought out
+xo1 bl0 blb0 0 vdd 0 qo1 qbo1 bitcell_probe
+xo2 bl0 blb0 0 vdd 0 qo2 qbo2 bitcell_probe
+xo3 bl0 blb0 0 vdd 0 qo3 qbo3 bitcell_probe
+xo4 bl0 blb0 0 vdd 0 qo4 qbo4 bitcell_probe
+xo5 bl0 blb0 0 vdd 0 qo5 qbo5 bitcell_probe
+xo6 bl0 blb0 0 vdd 0 qo6 qbo6 bitcell_probe
+xo7 bl0 blb0 0 vdd 0 qo7 qbo7 bitcell_probe
+xo8 bl0 blb0 0 vdd 0 qo8 qbo8 bitcell_probe
+xo9 bl0 blb0 0 vdd 0 qo9 qbo9 bitcell_probe
+xo10 bl0 blb0 0 vdd 0 qo10 qbo10 bitcell_probe
+xo11 bl0 blb0 0 vdd 0 qo11 qbo11 bitcell_probe
+xo12 bl0 blb0 0 vdd 0 qo12 qbo12 bitcell_probe
+xo13 bl0 blb0 0 vdd 0 qo13 qbo13 bitcell_probe
+xo14 bl0 blb0 0 vdd 0 qo14 qbo14 bitcell_probe
+xo15 bl0 blb0 0 vdd 0 qo15 qbo15 bitcell_probe
 
 * bitline wire along 16 rows, and on columns 1 to 15 the junctions of rows 1 to 15 (4 fF)
 xcbl0 bl0 0 cparasitic c=4f
@@ -204,11 +205,11 @@ xcwna na 0 cparasitic c=19f
 + v(xcore.xrow.xc10.q)=0 v(xcore.xrow.xc10.qb)={vdd} v(xcore.xrow.xc11.q)={vdd} v(xcore.xrow.xc11.qb)=0
 + v(xcore.xrow.xc12.q)=0 v(xcore.xrow.xc12.qb)={vdd} v(xcore.xrow.xc13.q)={vdd} v(xcore.xrow.xc13.qb)=0
 + v(xcore.xrow.xc14.q)=0 v(xcore.xrow.xc14.qb)={vdd} v(xcore.xrow.xc15.q)={vdd} v(xcore.xrow.xc15.qb)=0
-.ic v(xo1.q)={vdd} v(xo1.qb)=0 v(xo2.q)=0 v(xo2.qb)={vdd} v(xo3.q)={vdd} v(xo3.qb)=0
-+ v(xo4.q)=0 v(xo4.qb)={vdd} v(xo5.q)={vdd} v(xo5.qb)=0 v(xo6.q)=0 v(xo6.qb)={vdd}
-+ v(xo7.q)={vdd} v(xo7.qb)=0 v(xo8.q)=0 v(xo8.qb)={vdd} v(xo9.q)={vdd} v(xo9.qb)=0
-+ v(xo10.q)=0 v(xo10.qb)={vdd} v(xo11.q)={vdd} v(xo11.qb)=0 v(xo12.q)=0 v(xo12.qb)={vdd}
-+ v(xo13.q)={vdd} v(xo13.qb)=0 v(xo14.q)=0 v(xo14.qb)={vdd} v(xo15.q)={vdd} v(xo15.qb)=0
+.ic v(qo1)={vdd} v(qbo1)=0 v(qo2)=0 v(qbo2)={vdd} v(qo3)={vdd} v(qbo3)=0
++ v(qo4)=0 v(qbo4)={vdd} v(qo5)={vdd} v(qbo5)=0 v(qo6)=0 v(qbo6)={vdd}
++ v(qo7)={vdd} v(qbo7)=0 v(qo8)=0 v(qbo8)={vdd} v(qo9)={vdd} v(qbo9)=0
++ v(qo10)=0 v(qbo10)={vdd} v(qo11)={vdd} v(qbo11)=0 v(qo12)=0 v(qbo12)={vdd}
++ v(qo13)={vdd} v(qbo13)=0 v(qo14)=0 v(qbo14)={vdd} v(qo15)={vdd} v(qbo15)=0
 
 .save v(vdd) v(clk) v(wlin0) v(wl0) v(wden) v(lopen) v(sae) v(dout0) v(xcore.xrow.xmlwd.cutoff)
 + v(xcore.xrow.xmlwd.shape) v(xcore.xrow.xmlwd.bst) v(xcore.xrow.xc0.q) v(xcore.xrow.xc1.q) v(xcore.xrow.xc2.q)

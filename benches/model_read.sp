@@ -88,36 +88,36 @@ xcw15 dout15 0 cparasitic c=10f
 
 * rows 1 to 15 hold zeros
 * The operating point leaves their cells metastable otherwise, and nothing writes them.
-.ic v(xm.xrow1.xc0.q)=0 v(xm.xrow1.xc1.q)=0 v(xm.xrow1.xc2.q)=0 v(xm.xrow1.xc3.q)=0 v(xm.xrow1.xc4.q)=0 v(xm.xrow1.xc5.q)=0 v(xm.xrow1.xc6.q)=0 v(xm.xrow1.xc7.q)=0
-+ v(xm.xrow1.xc8.q)=0 v(xm.xrow1.xc9.q)=0 v(xm.xrow1.xc10.q)=0 v(xm.xrow1.xc11.q)=0 v(xm.xrow1.xc12.q)=0 v(xm.xrow1.xc13.q)=0 v(xm.xrow1.xc14.q)=0 v(xm.xrow1.xc15.q)=0
-+ v(xm.xrow2.xc0.q)=0 v(xm.xrow2.xc1.q)=0 v(xm.xrow2.xc2.q)=0 v(xm.xrow2.xc3.q)=0 v(xm.xrow2.xc4.q)=0 v(xm.xrow2.xc5.q)=0 v(xm.xrow2.xc6.q)=0 v(xm.xrow2.xc7.q)=0
-+ v(xm.xrow2.xc8.q)=0 v(xm.xrow2.xc9.q)=0 v(xm.xrow2.xc10.q)=0 v(xm.xrow2.xc11.q)=0 v(xm.xrow2.xc12.q)=0 v(xm.xrow2.xc13.q)=0 v(xm.xrow2.xc14.q)=0 v(xm.xrow2.xc15.q)=0
-+ v(xm.xrow3.xc0.q)=0 v(xm.xrow3.xc1.q)=0 v(xm.xrow3.xc2.q)=0 v(xm.xrow3.xc3.q)=0 v(xm.xrow3.xc4.q)=0 v(xm.xrow3.xc5.q)=0 v(xm.xrow3.xc6.q)=0 v(xm.xrow3.xc7.q)=0
-+ v(xm.xrow3.xc8.q)=0 v(xm.xrow3.xc9.q)=0 v(xm.xrow3.xc10.q)=0 v(xm.xrow3.xc11.q)=0 v(xm.xrow3.xc12.q)=0 v(xm.xrow3.xc13.q)=0 v(xm.xrow3.xc14.q)=0 v(xm.xrow3.xc15.q)=0
-+ v(xm.xrow4.xc0.q)=0 v(xm.xrow4.xc1.q)=0 v(xm.xrow4.xc2.q)=0 v(xm.xrow4.xc3.q)=0 v(xm.xrow4.xc4.q)=0 v(xm.xrow4.xc5.q)=0 v(xm.xrow4.xc6.q)=0 v(xm.xrow4.xc7.q)=0
-+ v(xm.xrow4.xc8.q)=0 v(xm.xrow4.xc9.q)=0 v(xm.xrow4.xc10.q)=0 v(xm.xrow4.xc11.q)=0 v(xm.xrow4.xc12.q)=0 v(xm.xrow4.xc13.q)=0 v(xm.xrow4.xc14.q)=0 v(xm.xrow4.xc15.q)=0
-+ v(xm.xrow5.xc0.q)=0 v(xm.xrow5.xc1.q)=0 v(xm.xrow5.xc2.q)=0 v(xm.xrow5.xc3.q)=0 v(xm.xrow5.xc4.q)=0 v(xm.xrow5.xc5.q)=0 v(xm.xrow5.xc6.q)=0 v(xm.xrow5.xc7.q)=0
-+ v(xm.xrow5.xc8.q)=0 v(xm.xrow5.xc9.q)=0 v(xm.xrow5.xc10.q)=0 v(xm.xrow5.xc11.q)=0 v(xm.xrow5.xc12.q)=0 v(xm.xrow5.xc13.q)=0 v(xm.xrow5.xc14.q)=0 v(xm.xrow5.xc15.q)=0
-+ v(xm.xrow6.xc0.q)=0 v(xm.xrow6.xc1.q)=0 v(xm.xrow6.xc2.q)=0 v(xm.xrow6.xc3.q)=0 v(xm.xrow6.xc4.q)=0 v(xm.xrow6.xc5.q)=0 v(xm.xrow6.xc6.q)=0 v(xm.xrow6.xc7.q)=0
-+ v(xm.xrow6.xc8.q)=0 v(xm.xrow6.xc9.q)=0 v(xm.xrow6.xc10.q)=0 v(xm.xrow6.xc11.q)=0 v(xm.xrow6.xc12.q)=0 v(xm.xrow6.xc13.q)=0 v(xm.xrow6.xc14.q)=0 v(xm.xrow6.xc15.q)=0
-+ v(xm.xrow7.xc0.q)=0 v(xm.xrow7.xc1.q)=0 v(xm.xrow7.xc2.q)=0 v(xm.xrow7.xc3.q)=0 v(xm.xrow7.xc4.q)=0 v(xm.xrow7.xc5.q)=0 v(xm.xrow7.xc6.q)=0 v(xm.xrow7.xc7.q)=0
-+ v(xm.xrow7.xc8.q)=0 v(xm.xrow7.xc9.q)=0 v(xm.xrow7.xc10.q)=0 v(xm.xrow7.xc11.q)=0 v(xm.xrow7.xc12.q)=0 v(xm.xrow7.xc13.q)=0 v(xm.xrow7.xc14.q)=0 v(xm.xrow7.xc15.q)=0
-+ v(xm.xrow8.xc0.q)=0 v(xm.xrow8.xc1.q)=0 v(xm.xrow8.xc2.q)=0 v(xm.xrow8.xc3.q)=0 v(xm.xrow8.xc4.q)=0 v(xm.xrow8.xc5.q)=0 v(xm.xrow8.xc6.q)=0 v(xm.xrow8.xc7.q)=0
-+ v(xm.xrow8.xc8.q)=0 v(xm.xrow8.xc9.q)=0 v(xm.xrow8.xc10.q)=0 v(xm.xrow8.xc11.q)=0 v(xm.xrow8.xc12.q)=0 v(xm.xrow8.xc13.q)=0 v(xm.xrow8.xc14.q)=0 v(xm.xrow8.xc15.q)=0
-+ v(xm.xrow9.xc0.q)=0 v(xm.xrow9.xc1.q)=0 v(xm.xrow9.xc2.q)=0 v(xm.xrow9.xc3.q)=0 v(xm.xrow9.xc4.q)=0 v(xm.xrow9.xc5.q)=0 v(xm.xrow9.xc6.q)=0 v(xm.xrow9.xc7.q)=0
-+ v(xm.xrow9.xc8.q)=0 v(xm.xrow9.xc9.q)=0 v(xm.xrow9.xc10.q)=0 v(xm.xrow9.xc11.q)=0 v(xm.xrow9.xc12.q)=0 v(xm.xrow9.xc13.q)=0 v(xm.xrow9.xc14.q)=0 v(xm.xrow9.xc15.q)=0
-+ v(xm.xrow10.xc0.q)=0 v(xm.xrow10.xc1.q)=0 v(xm.xrow10.xc2.q)=0 v(xm.xrow10.xc3.q)=0 v(xm.xrow10.xc4.q)=0 v(xm.xrow10.xc5.q)=0 v(xm.xrow10.xc6.q)=0 v(xm.xrow10.xc7.q)=0
-+ v(xm.xrow10.xc8.q)=0 v(xm.xrow10.xc9.q)=0 v(xm.xrow10.xc10.q)=0 v(xm.xrow10.xc11.q)=0 v(xm.xrow10.xc12.q)=0 v(xm.xrow10.xc13.q)=0 v(xm.xrow10.xc14.q)=0 v(xm.xrow10.xc15.q)=0
-+ v(xm.xrow11.xc0.q)=0 v(xm.xrow11.xc1.q)=0 v(xm.xrow11.xc2.q)=0 v(xm.xrow11.xc3.q)=0 v(xm.xrow11.xc4.q)=0 v(xm.xrow11.xc5.q)=0 v(xm.xrow11.xc6.q)=0 v(xm.xrow11.xc7.q)=0
-+ v(xm.xrow11.xc8.q)=0 v(xm.xrow11.xc9.q)=0 v(xm.xrow11.xc10.q)=0 v(xm.xrow11.xc11.q)=0 v(xm.xrow11.xc12.q)=0 v(xm.xrow11.xc13.q)=0 v(xm.xrow11.xc14.q)=0 v(xm.xrow11.xc15.q)=0
-+ v(xm.xrow12.xc0.q)=0 v(xm.xrow12.xc1.q)=0 v(xm.xrow12.xc2.q)=0 v(xm.xrow12.xc3.q)=0 v(xm.xrow12.xc4.q)=0 v(xm.xrow12.xc5.q)=0 v(xm.xrow12.xc6.q)=0 v(xm.xrow12.xc7.q)=0
-+ v(xm.xrow12.xc8.q)=0 v(xm.xrow12.xc9.q)=0 v(xm.xrow12.xc10.q)=0 v(xm.xrow12.xc11.q)=0 v(xm.xrow12.xc12.q)=0 v(xm.xrow12.xc13.q)=0 v(xm.xrow12.xc14.q)=0 v(xm.xrow12.xc15.q)=0
-+ v(xm.xrow13.xc0.q)=0 v(xm.xrow13.xc1.q)=0 v(xm.xrow13.xc2.q)=0 v(xm.xrow13.xc3.q)=0 v(xm.xrow13.xc4.q)=0 v(xm.xrow13.xc5.q)=0 v(xm.xrow13.xc6.q)=0 v(xm.xrow13.xc7.q)=0
-+ v(xm.xrow13.xc8.q)=0 v(xm.xrow13.xc9.q)=0 v(xm.xrow13.xc10.q)=0 v(xm.xrow13.xc11.q)=0 v(xm.xrow13.xc12.q)=0 v(xm.xrow13.xc13.q)=0 v(xm.xrow13.xc14.q)=0 v(xm.xrow13.xc15.q)=0
-+ v(xm.xrow14.xc0.q)=0 v(xm.xrow14.xc1.q)=0 v(xm.xrow14.xc2.q)=0 v(xm.xrow14.xc3.q)=0 v(xm.xrow14.xc4.q)=0 v(xm.xrow14.xc5.q)=0 v(xm.xrow14.xc6.q)=0 v(xm.xrow14.xc7.q)=0
-+ v(xm.xrow14.xc8.q)=0 v(xm.xrow14.xc9.q)=0 v(xm.xrow14.xc10.q)=0 v(xm.xrow14.xc11.q)=0 v(xm.xrow14.xc12.q)=0 v(xm.xrow14.xc13.q)=0 v(xm.xrow14.xc14.q)=0 v(xm.xrow14.xc15.q)=0
-+ v(xm.xrow15.xc0.q)=0 v(xm.xrow15.xc1.q)=0 v(xm.xrow15.xc2.q)=0 v(xm.xrow15.xc3.q)=0 v(xm.xrow15.xc4.q)=0 v(xm.xrow15.xc5.q)=0 v(xm.xrow15.xc6.q)=0 v(xm.xrow15.xc7.q)=0
-+ v(xm.xrow15.xc8.q)=0 v(xm.xrow15.xc9.q)=0 v(xm.xrow15.xc10.q)=0 v(xm.xrow15.xc11.q)=0 v(xm.xrow15.xc12.q)=0 v(xm.xrow15.xc13.q)=0 v(xm.xrow15.xc14.q)=0 v(xm.xrow15.xc15.q)=0
+.ic v(xm.xarr.xc1_0.q)=0 v(xm.xarr.xc1_1.q)=0 v(xm.xarr.xc1_2.q)=0 v(xm.xarr.xc1_3.q)=0 v(xm.xarr.xc1_4.q)=0 v(xm.xarr.xc1_5.q)=0 v(xm.xarr.xc1_6.q)=0 v(xm.xarr.xc1_7.q)=0
++ v(xm.xarr.xc1_8.q)=0 v(xm.xarr.xc1_9.q)=0 v(xm.xarr.xc1_10.q)=0 v(xm.xarr.xc1_11.q)=0 v(xm.xarr.xc1_12.q)=0 v(xm.xarr.xc1_13.q)=0 v(xm.xarr.xc1_14.q)=0 v(xm.xarr.xc1_15.q)=0
++ v(xm.xarr.xc2_0.q)=0 v(xm.xarr.xc2_1.q)=0 v(xm.xarr.xc2_2.q)=0 v(xm.xarr.xc2_3.q)=0 v(xm.xarr.xc2_4.q)=0 v(xm.xarr.xc2_5.q)=0 v(xm.xarr.xc2_6.q)=0 v(xm.xarr.xc2_7.q)=0
++ v(xm.xarr.xc2_8.q)=0 v(xm.xarr.xc2_9.q)=0 v(xm.xarr.xc2_10.q)=0 v(xm.xarr.xc2_11.q)=0 v(xm.xarr.xc2_12.q)=0 v(xm.xarr.xc2_13.q)=0 v(xm.xarr.xc2_14.q)=0 v(xm.xarr.xc2_15.q)=0
++ v(xm.xarr.xc3_0.q)=0 v(xm.xarr.xc3_1.q)=0 v(xm.xarr.xc3_2.q)=0 v(xm.xarr.xc3_3.q)=0 v(xm.xarr.xc3_4.q)=0 v(xm.xarr.xc3_5.q)=0 v(xm.xarr.xc3_6.q)=0 v(xm.xarr.xc3_7.q)=0
++ v(xm.xarr.xc3_8.q)=0 v(xm.xarr.xc3_9.q)=0 v(xm.xarr.xc3_10.q)=0 v(xm.xarr.xc3_11.q)=0 v(xm.xarr.xc3_12.q)=0 v(xm.xarr.xc3_13.q)=0 v(xm.xarr.xc3_14.q)=0 v(xm.xarr.xc3_15.q)=0
++ v(xm.xarr.xc4_0.q)=0 v(xm.xarr.xc4_1.q)=0 v(xm.xarr.xc4_2.q)=0 v(xm.xarr.xc4_3.q)=0 v(xm.xarr.xc4_4.q)=0 v(xm.xarr.xc4_5.q)=0 v(xm.xarr.xc4_6.q)=0 v(xm.xarr.xc4_7.q)=0
++ v(xm.xarr.xc4_8.q)=0 v(xm.xarr.xc4_9.q)=0 v(xm.xarr.xc4_10.q)=0 v(xm.xarr.xc4_11.q)=0 v(xm.xarr.xc4_12.q)=0 v(xm.xarr.xc4_13.q)=0 v(xm.xarr.xc4_14.q)=0 v(xm.xarr.xc4_15.q)=0
++ v(xm.xarr.xc5_0.q)=0 v(xm.xarr.xc5_1.q)=0 v(xm.xarr.xc5_2.q)=0 v(xm.xarr.xc5_3.q)=0 v(xm.xarr.xc5_4.q)=0 v(xm.xarr.xc5_5.q)=0 v(xm.xarr.xc5_6.q)=0 v(xm.xarr.xc5_7.q)=0
++ v(xm.xarr.xc5_8.q)=0 v(xm.xarr.xc5_9.q)=0 v(xm.xarr.xc5_10.q)=0 v(xm.xarr.xc5_11.q)=0 v(xm.xarr.xc5_12.q)=0 v(xm.xarr.xc5_13.q)=0 v(xm.xarr.xc5_14.q)=0 v(xm.xarr.xc5_15.q)=0
++ v(xm.xarr.xc6_0.q)=0 v(xm.xarr.xc6_1.q)=0 v(xm.xarr.xc6_2.q)=0 v(xm.xarr.xc6_3.q)=0 v(xm.xarr.xc6_4.q)=0 v(xm.xarr.xc6_5.q)=0 v(xm.xarr.xc6_6.q)=0 v(xm.xarr.xc6_7.q)=0
++ v(xm.xarr.xc6_8.q)=0 v(xm.xarr.xc6_9.q)=0 v(xm.xarr.xc6_10.q)=0 v(xm.xarr.xc6_11.q)=0 v(xm.xarr.xc6_12.q)=0 v(xm.xarr.xc6_13.q)=0 v(xm.xarr.xc6_14.q)=0 v(xm.xarr.xc6_15.q)=0
++ v(xm.xarr.xc7_0.q)=0 v(xm.xarr.xc7_1.q)=0 v(xm.xarr.xc7_2.q)=0 v(xm.xarr.xc7_3.q)=0 v(xm.xarr.xc7_4.q)=0 v(xm.xarr.xc7_5.q)=0 v(xm.xarr.xc7_6.q)=0 v(xm.xarr.xc7_7.q)=0
++ v(xm.xarr.xc7_8.q)=0 v(xm.xarr.xc7_9.q)=0 v(xm.xarr.xc7_10.q)=0 v(xm.xarr.xc7_11.q)=0 v(xm.xarr.xc7_12.q)=0 v(xm.xarr.xc7_13.q)=0 v(xm.xarr.xc7_14.q)=0 v(xm.xarr.xc7_15.q)=0
++ v(xm.xarr.xc8_0.q)=0 v(xm.xarr.xc8_1.q)=0 v(xm.xarr.xc8_2.q)=0 v(xm.xarr.xc8_3.q)=0 v(xm.xarr.xc8_4.q)=0 v(xm.xarr.xc8_5.q)=0 v(xm.xarr.xc8_6.q)=0 v(xm.xarr.xc8_7.q)=0
++ v(xm.xarr.xc8_8.q)=0 v(xm.xarr.xc8_9.q)=0 v(xm.xarr.xc8_10.q)=0 v(xm.xarr.xc8_11.q)=0 v(xm.xarr.xc8_12.q)=0 v(xm.xarr.xc8_13.q)=0 v(xm.xarr.xc8_14.q)=0 v(xm.xarr.xc8_15.q)=0
++ v(xm.xarr.xc9_0.q)=0 v(xm.xarr.xc9_1.q)=0 v(xm.xarr.xc9_2.q)=0 v(xm.xarr.xc9_3.q)=0 v(xm.xarr.xc9_4.q)=0 v(xm.xarr.xc9_5.q)=0 v(xm.xarr.xc9_6.q)=0 v(xm.xarr.xc9_7.q)=0
++ v(xm.xarr.xc9_8.q)=0 v(xm.xarr.xc9_9.q)=0 v(xm.xarr.xc9_10.q)=0 v(xm.xarr.xc9_11.q)=0 v(xm.xarr.xc9_12.q)=0 v(xm.xarr.xc9_13.q)=0 v(xm.xarr.xc9_14.q)=0 v(xm.xarr.xc9_15.q)=0
++ v(xm.xarr.xc10_0.q)=0 v(xm.xarr.xc10_1.q)=0 v(xm.xarr.xc10_2.q)=0 v(xm.xarr.xc10_3.q)=0 v(xm.xarr.xc10_4.q)=0 v(xm.xarr.xc10_5.q)=0 v(xm.xarr.xc10_6.q)=0 v(xm.xarr.xc10_7.q)=0
++ v(xm.xarr.xc10_8.q)=0 v(xm.xarr.xc10_9.q)=0 v(xm.xarr.xc10_10.q)=0 v(xm.xarr.xc10_11.q)=0 v(xm.xarr.xc10_12.q)=0 v(xm.xarr.xc10_13.q)=0 v(xm.xarr.xc10_14.q)=0 v(xm.xarr.xc10_15.q)=0
++ v(xm.xarr.xc11_0.q)=0 v(xm.xarr.xc11_1.q)=0 v(xm.xarr.xc11_2.q)=0 v(xm.xarr.xc11_3.q)=0 v(xm.xarr.xc11_4.q)=0 v(xm.xarr.xc11_5.q)=0 v(xm.xarr.xc11_6.q)=0 v(xm.xarr.xc11_7.q)=0
++ v(xm.xarr.xc11_8.q)=0 v(xm.xarr.xc11_9.q)=0 v(xm.xarr.xc11_10.q)=0 v(xm.xarr.xc11_11.q)=0 v(xm.xarr.xc11_12.q)=0 v(xm.xarr.xc11_13.q)=0 v(xm.xarr.xc11_14.q)=0 v(xm.xarr.xc11_15.q)=0
++ v(xm.xarr.xc12_0.q)=0 v(xm.xarr.xc12_1.q)=0 v(xm.xarr.xc12_2.q)=0 v(xm.xarr.xc12_3.q)=0 v(xm.xarr.xc12_4.q)=0 v(xm.xarr.xc12_5.q)=0 v(xm.xarr.xc12_6.q)=0 v(xm.xarr.xc12_7.q)=0
++ v(xm.xarr.xc12_8.q)=0 v(xm.xarr.xc12_9.q)=0 v(xm.xarr.xc12_10.q)=0 v(xm.xarr.xc12_11.q)=0 v(xm.xarr.xc12_12.q)=0 v(xm.xarr.xc12_13.q)=0 v(xm.xarr.xc12_14.q)=0 v(xm.xarr.xc12_15.q)=0
++ v(xm.xarr.xc13_0.q)=0 v(xm.xarr.xc13_1.q)=0 v(xm.xarr.xc13_2.q)=0 v(xm.xarr.xc13_3.q)=0 v(xm.xarr.xc13_4.q)=0 v(xm.xarr.xc13_5.q)=0 v(xm.xarr.xc13_6.q)=0 v(xm.xarr.xc13_7.q)=0
++ v(xm.xarr.xc13_8.q)=0 v(xm.xarr.xc13_9.q)=0 v(xm.xarr.xc13_10.q)=0 v(xm.xarr.xc13_11.q)=0 v(xm.xarr.xc13_12.q)=0 v(xm.xarr.xc13_13.q)=0 v(xm.xarr.xc13_14.q)=0 v(xm.xarr.xc13_15.q)=0
++ v(xm.xarr.xc14_0.q)=0 v(xm.xarr.xc14_1.q)=0 v(xm.xarr.xc14_2.q)=0 v(xm.xarr.xc14_3.q)=0 v(xm.xarr.xc14_4.q)=0 v(xm.xarr.xc14_5.q)=0 v(xm.xarr.xc14_6.q)=0 v(xm.xarr.xc14_7.q)=0
++ v(xm.xarr.xc14_8.q)=0 v(xm.xarr.xc14_9.q)=0 v(xm.xarr.xc14_10.q)=0 v(xm.xarr.xc14_11.q)=0 v(xm.xarr.xc14_12.q)=0 v(xm.xarr.xc14_13.q)=0 v(xm.xarr.xc14_14.q)=0 v(xm.xarr.xc14_15.q)=0
++ v(xm.xarr.xc15_0.q)=0 v(xm.xarr.xc15_1.q)=0 v(xm.xarr.xc15_2.q)=0 v(xm.xarr.xc15_3.q)=0 v(xm.xarr.xc15_4.q)=0 v(xm.xarr.xc15_5.q)=0 v(xm.xarr.xc15_6.q)=0 v(xm.xarr.xc15_7.q)=0
++ v(xm.xarr.xc15_8.q)=0 v(xm.xarr.xc15_9.q)=0 v(xm.xarr.xc15_10.q)=0 v(xm.xarr.xc15_11.q)=0 v(xm.xarr.xc15_12.q)=0 v(xm.xarr.xc15_13.q)=0 v(xm.xarr.xc15_14.q)=0 v(xm.xarr.xc15_15.q)=0
 
 .save v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)

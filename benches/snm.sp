@@ -1,19 +1,22 @@
 sram16x16 snm: read SNM at the lowered wordline level and at VDD
 
-.include ../netlist/row.spice
+.include ../netlist/core.spice
+.include ../netlist/bitcell_probe.spice
 
 * supply
 vdd vdd 0 {vdd}
 
-* row 0 in its read state: WLIN up through the decoder's inverter, WR and NA low
+* row 0 of the drawn core in its read state: WLIN up through the decoder's inverter, WR and NA low,
+* the amplifier idle
 vwb wb_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 rwb wb_src wb 200
 xdrv wb wlin vdd 0 inv_8
 vlow low_src 0 0
 rwr low_src wr 200
 rna low_src na 200
-xrow wlin wr na wl bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
-+ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 vdd 0 row
+xcore wlin wr na wl bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sae dout0 vdd 0 core
+vsae sae 0 0
 vbl bl_src 0 {vdd}
 rbl0 bl_src bl0 1
 rbl1 bl_src bl1 1
@@ -48,15 +51,14 @@ rblb13 bl_src blb13 1
 rblb14 bl_src blb14 1
 rblb15 bl_src blb15 1
 
-* half cells of the bitcell, loop broken; sizes as in the bitcell schematic
-* Each half has its own devices, so mismatch draws six independent transistors as in one cell.
+* two copies of the bitcell with the loop broken
+* xright gives the right curve (Q driven, QB read) and xleft the left one (QB driven, Q read),
+* which keeps six independent transistors under mismatch as in one cell. The other inverter
+* and access device of a copy load only the driven node, and its ideal source holds that
+* node, so the DC curves do not move.
 vcwl cwl 0 {vdd}
-xpul ql qlin vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-xpdl ql qlin 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
-xpgl vdd cwl ql 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
-xpur qr qrin vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-xpdr qr qrin 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
-xpgr vdd cwl qr 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xright vdd vdd cwl vdd 0 qrin qr bitcell_probe
+xleft vdd vdd cwl vdd 0 ql qlin bitcell_probe
 
 * butterfly in coordinates turned by 45 degrees, swept along u
 * Right half: input x, output y, with x - y = sqrt(2) u. Left half mirrored about x = y.

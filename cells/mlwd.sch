@@ -187,7 +187,7 @@ C {lab_pin.sym} 620 870 0 1 {name=l113 lab=WLIN}
 C {lab_pin.sym} 580 900 0 0 {name=l114 lab=EN1B}
 C {lab_pin.sym} 620 930 0 1 {name=l115 lab=WL}
 C {lab_pin.sym} 620 900 0 1 {name=l116 lab=VDD}
-T {TG1 PMOS, holds WL near VDD against sense-amplifier kickback with TM_NOASSIST} 660 890 0 0 0.2 0.2 {}
+T {TG1 PMOS, passes WLIN to WL and holds it there with MPNH} 660 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MNT2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 1 {name=l117 lab=WLIN}
 C {lab_pin.sym} 1180 900 0 0 {name=l118 lab=RD}
@@ -200,10 +200,10 @@ C {lab_pin.sym} 1780 900 0 0 {name=l122 lab=RDB}
 C {lab_pin.sym} 1820 930 0 1 {name=l123 lab=WL}
 C {lab_pin.sym} 1820 900 0 1 {name=l124 lab=VDD}
 T {TG2 PMOS, weak so that sf and fs move the read level alike} 1860 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 900 0 0 {name=C1 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 900 0 0 {name=C1 model=cap_cmim w=1.85e-6 l=1.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 870 0 1 {name=l125 lab=WL}
 C {lab_pin.sym} 2400 930 0 1 {name=l126 lab=BST}
-T {boost capacitor Cb, 4.1 fF for the drawn wordline of about 40 fF, top plate on WL and the bottom plate with its substrate load on the driven BST} 2460 890 0 0 0.2 0.2 {}
+T {boost capacitor Cb, 5.4 fF for the drawn wordline of about 60 fF with the hold device, top plate on WL and the bottom plate with its substrate load on the driven BST} 2460 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MNSR l=0.7u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l127 lab=WL}
 C {lab_pin.sym} -20 1100 0 0 {name=l128 lab=RD}
@@ -314,3 +314,34 @@ C {lab_pin.sym} 1780 2100 0 0 {name=l196 lab=RDB}
 C {lab_pin.sym} 1820 2130 0 1 {name=l197 lab=VSS}
 C {lab_pin.sym} 1820 2100 0 1 {name=l198 lab=VSS}
 T {as MNB1} 1860 2090 0 0 0.2 0.2 {}
+T {wordline hold with TM_NOASSIST, NHG = NAND2(NA, WLIN)} 0 2280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MPHA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l199 lab=VDD}
+C {lab_pin.sym} -20 2400 0 0 {name=l200 lab=NA}
+C {lab_pin.sym} 20 2430 0 1 {name=l201 lab=NHG}
+C {lab_pin.sym} 20 2400 0 1 {name=l202 lab=VDD}
+T {static input, as MPHB so that one diffusion serves both} 60 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2400 0 0 {name=MPHB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2370 0 1 {name=l203 lab=VDD}
+C {lab_pin.sym} 580 2400 0 0 {name=l204 lab=WLIN}
+C {lab_pin.sym} 620 2430 0 1 {name=l205 lab=NHG}
+C {lab_pin.sym} 620 2400 0 1 {name=l206 lab=VDD}
+T {turns the hold off as WLIN falls, before TG1 pulls WL down} 660 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MNHA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 1 {name=l207 lab=NHG}
+C {lab_pin.sym} 1180 2400 0 0 {name=l208 lab=NA}
+C {lab_pin.sym} 1220 2430 0 1 {name=l209 lab=NHS}
+C {lab_pin.sym} 1220 2400 0 1 {name=l210 lab=VSS}
+T {two in series, twice unit width} 1260 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2400 0 0 {name=MNHB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 2370 0 1 {name=l211 lab=NHS}
+C {lab_pin.sym} 1780 2400 0 0 {name=l212 lab=WLIN}
+C {lab_pin.sym} 1820 2430 0 1 {name=l213 lab=VSS}
+C {lab_pin.sym} 1820 2400 0 1 {name=l214 lab=VSS}
+T {as MNHA} 1860 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2400 0 0 {name=MPNH l=0.2u w=14u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 2370 0 1 {name=l215 lab=VDD}
+C {lab_pin.sym} 2380 2400 0 0 {name=l216 lab=NHG}
+C {lab_pin.sym} 2420 2430 0 1 {name=l217 lab=WL}
+C {lab_pin.sym} 2420 2400 0 1 {name=l218 lab=VDD}
+T {holds WL at VDD against the amplifiers' kickback with TM_NOASSIST, beside TG1 and the row inverter. L 0.2 um leaks a quarter of a 0.13 um device of the same on resistance, because the WL side sees VDD across it when idle} 2460 2390 0 0 0.2 0.2 {}

@@ -155,3 +155,63 @@ Review of the layout and model plan
      - LVS of the drawn core (173 devices and 40 ports match). The drawn amplifier's offset was
        run once outside CI, on its extracted netlist at tt with 20 fixed-seed samples (sigma
        6.4 mV, nominal -2.1 mV); CI's sa rows hold the schematic amplifier.
+
+Review of the whole-macro and sleep-mode plan
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MR-1
+     - Each row's tie strips join the substrate to the cells' ground rail, so a raised cells'
+       ground in sleep would be shorted to VSS through the substrate.
+     - Blocks the sleep mode as planned
+     - The cells' ground stays on VSS. The array's VDD (VDDA, with its own n-wells), the wordline
+       side (VDDW) and the rest of the periphery but the input latches (VDDP) are drawn as
+       separate rails and wells, each joined to the VDD stripes only through via4 at its own
+       Metal4 straps.
+     - LVS of the drawn macro in signoff/macro.toml, where the three are VDD. An extraction of the
+       macro with those via4 joints left out (run once outside CI, with the layout of this commit)
+       found seven separate n-well nets: VDDA, VDDW, the VDDP of each of the three periphery
+       blocks and the two latch rows' VDD. The planted fault vddw_straps_left_out leaves out
+       VDDW's joints, and LVS fails.
+   * - MR-2
+     - With TM_NOASSIST set the wordline is fed only through TG1, and at ff, 1.08 V, 85 C it sat
+       25.4 mV from VDD of the 30 mV allowed, so a header drop over 4.6 mV would fail noassist.
+     - Blocks noassist at a crossing
+     - VDDW is a rail of its own. The wordline driver gained a hold device from VDDW to WL for
+       TM_NOASSIST (doc/failures.md), which brought the figure under 10 mV. VDDW's header and
+       its 3 mV budget come with the sleep mode.
+     - The macro's wordline bench at all five corners in CI (row noassist) and at the crossing ff,
+       1.08 V, 85 C in doc/crossings.md. The header's drop is pending with the sleep mode.
+   * - MR-3
+     - The input latches' pass PMOS has its diffusion on the pin and its well on the latch's
+       supply, so a latch on a gated VDDP would be powered from the pins in sleep.
+     - Blocks the standby target
+     - The 22 input latches sit on plain VDD with their own rails and n-wells, apart from VDDP, in
+       the columns and periphery blocks.
+     - Pending with the sleep mode: the standby bench with the inputs at 0 and at 1.
+   * - MR-4
+     - The core bench holds no macro instance, so alpha, hold_dip, read_low and noassist never
+       see the drawn periphery, the drivers of odd rows on the right or the straps.
+     - Hides faults of the drawn macro
+     - The macro's wordline bench (benches/wordline.sp) drives the extracted macro through its
+       pins and measures rows 0 (driver at the left) and 1 (driver at the right) on nets labelled
+       in the top cell. It is the core bench of signoff/sram16x16.toml. The core-only bench stays
+       for signoff/core.toml.
+     - The wordline bench at all five corners in CI; each row's figure is printed under the row's
+       name, so the worse of the two is judged, and both are in its log.
+   * - MR-5
+     - Capacitance-only extraction cannot show a strap's resistance, and the rule script and CI's
+       time were estimated from a layout twenty times smaller.
+     - A check that cannot fail, and risk to the 120 min limit
+     - `make irdrop` extracts the macro with resistance and runs one read at tt (doc/irdrop.md).
+       The rule script indexes its boxes in 2 um buckets.
+     - The IR-drop figures in doc/irdrop.md, the rule script's time on the macro's flat CIF (316 s
+       before, 3.9 s after), and CI's wall time before and after in the README.

@@ -162,7 +162,7 @@ proc column {table name} {
 # Wordline shapes at three corners
 proc plot_wordline {run out} {
     set corners {tt ss_cold ff_hot}
-    set shapes {{2 "write, assist on"} {3 "read, assist on"} {7 "read, TM_NOASSIST set"}}
+    set shapes {{0 "write, assist on"} {2 "read, assist on"} {7 "read, TM_NOASSIST set"}}
     plot::begin 900 310
     set left 60
     foreach shape $shapes {
@@ -173,7 +173,7 @@ proc plot_wordline {run out} {
             set table [read_table [file join $run spec core $corner wordline.txt]]
             set times {}
             set levels {}
-            foreach time [column $table time] level [column $table v(wl0)] {
+            foreach time [column $table time] level [column $table v(xm.xarr_wl0)] {
                 if {$time >= $edge - 2e-9 && $time <= $edge + 32e-9} {
                     lappend times [expr {($time - $edge) * 1e9}]
                     lappend levels $level

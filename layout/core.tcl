@@ -10,10 +10,9 @@ source [file join $layout_dir mlwd.tcl]
 source [file join $layout_dir sa.tcl]
 
 namespace eval core_layout {
-    # driver at the origin, row to its right, amplifier under column 0
-    variable row_x 35.10
+    # driver at the origin, row 1 um to its right, amplifier under column 0
+    variable row_gap 1.00
     variable row_y 0.50
-    variable sa_x 35.20
     variable sa_top -0.70
 }
 
@@ -33,6 +32,14 @@ proc core_layout::height {cell} {
     set bounds [box values]
     select clear
     return [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
+}
+
+proc core_layout::width {cell} {
+    load $cell
+    select top cell
+    set bounds [box values]
+    select clear
+    return [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
 }
 
 proc core_layout::rect {layer x1 y1 x2 y2} {
@@ -68,10 +75,13 @@ proc core_layout::via1 {x y} {
 }
 
 proc core_layout::draw {} {
-    variable row_x
+    variable row_gap
     variable row_y
-    variable sa_x
     variable sa_top
+
+    set edge [width mlwd]
+    set row_x [expr {$edge + $row_gap}]
+    set sa_x [expr {$row_x + 0.10}]
 
     set wl_stub [label_box mlwd WL]
     set sa_height [height sa]
@@ -109,20 +119,20 @@ proc core_layout::draw {} {
     rect metal3 $x1 $wl_low $row_x $wl_high
 
     # Join the driver's ground rail to the row's bottom ground rail
-    rect metal1 34.10 0.00 $row_x [expr {$row_y + 0.31}]
+    rect metal1 $edge 0.00 $row_x [expr {$row_y + 0.31}]
 
     # Bring VDD from the driver's top rail down to the row's rail and the amplifier's
     # A Metal2 strap in the gap between driver and row crosses the ground joint.
     set vdd_row [expr {$row_y + 1.60}]
     lassign $sa_vdd - y1 - y2
     set vdd_sa [expr {$sa_y + ($y1 + $y2) / 2.0}]
-    rect metal2 34.50 [expr {$vdd_sa - 0.15}] 34.80 6.25
-    rect metal1 34.10 5.88 34.95 6.40
-    via1 34.65 6.14
-    rect metal1 34.35 [expr {$vdd_row - 0.10}] $row_x [expr {$vdd_row + 0.10}]
-    via1 34.65 $vdd_row
-    rect metal1 34.35 [expr {$vdd_sa - 0.24}] $sa_x [expr {$vdd_sa + 0.24}]
-    via1 34.65 $vdd_sa
+    rect metal2 [expr {$edge + 0.40}] [expr {$vdd_sa - 0.15}] [expr {$edge + 0.70}] 6.25
+    rect metal1 $edge 5.88 [expr {$edge + 0.85}] 6.40
+    via1 [expr {$edge + 0.55}] 6.14
+    rect metal1 [expr {$edge + 0.25}] [expr {$vdd_row - 0.10}] $row_x [expr {$vdd_row + 0.10}]
+    via1 [expr {$edge + 0.55}] $vdd_row
+    rect metal1 [expr {$edge + 0.25}] [expr {$vdd_sa - 0.24}] $sa_x [expr {$vdd_sa + 0.24}]
+    via1 [expr {$edge + 0.55}] $vdd_sa
 
     # Join the amplifier's top ground rail to the row's bottom ground rail
     rect metal1 $row_x [expr {$sa_top - 0.48}] [expr {$sa_x + 7.20}] [expr {$row_y + 0.31}]
@@ -148,7 +158,7 @@ proc core_layout::draw {} {
         tag $name metal3 0.00 $y1 0.40 $y2 $index
         incr index
     }
-    tag WL metal3 34.20 $wl_low 34.60 $wl_high 4
+    tag WL metal3 [expr {$edge + 0.10}] $wl_low [expr {$edge + 0.50}] $wl_high 4
     foreach {name lines y first} [list BL $bitcell_layout::bl_x 2.50 5 BLB $bitcell_layout::blb_x 0.50 21] {
         for {set column 0} {$column < 16} {incr column} {
             set x [expr {$row_x + [lindex $lines $column]}]

@@ -222,11 +222,13 @@ proc mlwd::draw {} {
     erase labels
 
     # Draw rails, ties and the well
-    set width 34.10
+    # The substrate tie reaches the bottom edge, so that two drivers sharing a ground rail
+    # upside down share one tie instead of leaving a gap under the diffusion spacing.
+    set width 43.00
     set wellend [expr {$width - 0.30}]
     rect nwell 0 3.60 $wellend 6.40
     rect metal1 0 0 $width 0.40
-    rect psd 0.10 0.05 [expr {$width - 0.10}] 0.35
+    rect psd 0.10 0.00 [expr {$width - 0.10}] 0.35
     rect psc 0.17 0.12 [expr {$width - 0.17}] 0.28
     rect metal1 0 5.88 $width 6.40
     rect nsd 0.30 5.86 [expr {$wellend - 0.30}] 6.16
@@ -430,12 +432,12 @@ proc mlwd::draw {} {
     vwire metal2 $dumend 4.25 $yg 0.2
     drop $dumend $yg
 
-    # Draw Cb, 1.6 um square, from its layers (the kit's generator stops
+    # Draw Cb, 1.85 um square, from its layers (the kit's generator stops
     # at 2 um): Metal5 bottom plate on BST, TopMetal1 top plate on WL.
     # The WL TopVia1 keeps 1.2 um from the MIM, as Magic's rule asks.
     set mx 27.39
     set my 2.50
-    set side 1.6
+    set side 1.85
     rect metal5 [expr {$mx - 1.20}] [expr {$my - 0.60}] [expr {$mx + $side + 0.60}] [expr {$my + $side + 0.60}]
     rect mimcap $mx $my [expr {$mx + $side}] [expr {$my + $side}]
     rect mimcc $mx $my [expr {$mx + $side}] [expr {$my + $side}]
@@ -462,6 +464,59 @@ proc mlwd::draw {} {
     hwire metal3 $dum $dumend $yg
     hwire metal3 $rdb $rdbend $yd
     hwire metal3 $rd $rdend $y0
+
+    # Build NHG = NAND2(WLIN, NA) for the TM_NOASSIST hold
+    set x 34.70
+    set n [mos n [expr {$x - 0.34}] 0.6 {c 0.13 u 0.13 c}]
+    set p [mos p [expr {$x - 0.34}] 0.6 {c 0.13 c 0.13 c}]
+    tovss [lindex $n 0]
+    tovdd [lindex $p 0]
+    tovdd [lindex $p 4]
+    foreach i {1 3} {
+        set gx [lindex $p $i]
+        rect poly [expr {$gx - 0.065}] 1.0 [expr {$gx + 0.065}] 5.2
+    }
+    set wlinhold [lindex $p 1]
+    set nahold [lindex $p 3]
+    pad $wlinhold $yc
+    pad $nahold $ya
+    rect metal3 [expr {$nahold - 0.145}] [expr {$ya - 0.45}] [expr {$nahold + 0.145}] [expr {$ya + 0.1}]
+    hwire metal3 $wlinend [expr {$wlinhold + 0.145}] $yc
+    set nhg 35.90
+    vwire metal1 $nhg [expr {$ynb + 0.02}] 4.50
+    rect metal1 [expr {[lindex $n end] - 0.08}] [expr {$ynb + 0.02}] [expr {$nhg + 0.08}] [expr {$ynb + 0.58}]
+    rect metal1 [expr {[lindex $p 2] - 0.08}] 4.30 [expr {$nhg + 0.08}] 4.50
+    vwire metal1 [lindex $p 2] 4.30 4.92
+
+    # Place the hold device MPNH, ten fingers of L 0.2 um from VDD to WL
+    # Its drains join on a Metal1 bar under the well and drop to the WL track.
+    set p [mos p 36.20 1.4 {c 0.2 c 0.2 c 0.2 c 0.2 c 0.2 c 0.2 c 0.2 c 0.2 c 0.2 c 0.2 c}]
+    set last [expr {[llength $p] - 1}]
+    for {set i 0} {$i <= $last} {incr i 2} {
+        if {$i % 4 == 0} {
+            tovdd [lindex $p $i]
+        } else {
+            vwire metal1 [lindex $p $i] 2.75 4.50
+        }
+    }
+    for {set i 1} {$i < $last} {incr i 2} {
+        set gx [lindex $p $i]
+        rect poly [expr {$gx - 0.1}] 3.50 [expr {$gx + 0.1}] 4.0
+    }
+    rect poly [expr {$nhg - 0.15}] 3.50 [expr {[lindex $p [expr {$last - 1}]] + 0.1}] 3.80
+    rect polycont [expr {$nhg - 0.08}] 3.57 [expr {$nhg + 0.08}] 3.73
+    rect metal1 [expr {[lindex $p 2] - 0.105}] [expr {$yb - 0.145}] [expr {[lindex $p [expr {$last - 2}]] + 0.105}] 2.95
+    foreach i {2 10 18} {
+        stack [lindex $p $i] $yb
+    }
+
+    # Bring NA to the hold's NAND on Metal4 under the driver, where no Metal3 track is free
+    set nadrop 0.30
+    rect via3 [expr {$nadrop - 0.1}] [expr {$ye - 0.1}] [expr {$nadrop + 0.1}] [expr {$ye + 0.1}]
+    rect metal4 [expr {$nadrop - 0.1}] 0.70 [expr {$nadrop + 0.1}] [expr {$ye + 0.145}]
+    rect metal4 [expr {$nadrop - 0.1}] 0.70 [expr {$nahold + 0.1}] 0.90
+    rect metal4 [expr {$nahold - 0.1}] 0.70 [expr {$nahold + 0.1}] [expr {$ya + 0.145}]
+    rect via3 [expr {$nahold - 0.1}] [expr {$ya - 0.1}] [expr {$nahold + 0.1}] [expr {$ya + 0.1}]
 
     # Bring WL out on the right edge
     hwire metal3 [expr {$wl1 - 0.14}] $width $yb

@@ -27,6 +27,9 @@ namespace eval rules {
 
     # Sampling step for the tie distance inside an N+ area, in um
     variable step 0.1
+
+    # Bucket size of the box index, in um
+    variable bucket 2.0
 }
 
 # Read CIF text into a dict of layer -> list of {x0 y0 x1 y1} in um
@@ -101,22 +104,81 @@ proc rules::subtract {a b} {
     return $parts
 }
 
-proc rules::subtract_all {boxes cutters} {
-    foreach cutter $cutters {
-        set next {}
-        foreach box $boxes {
-            lappend next {*}[subtract $box $cutter]
+# Index boxes by number in the square buckets they touch
+proc rules::index {boxes} {
+    variable bucket
+    set cells [dict create]
+    set low_i Inf
+    set low_j Inf
+    set high_i -Inf
+    set high_j -Inf
+    set number 0
+    foreach box $boxes {
+        lassign $box x0 y0 x1 y1
+        set i0 [expr {int(floor($x0 / $bucket))}]
+        set j0 [expr {int(floor($y0 / $bucket))}]
+        set i1 [expr {int(floor($x1 / $bucket))}]
+        set j1 [expr {int(floor($y1 / $bucket))}]
+        for {set i $i0} {$i <= $i1} {incr i} {
+            for {set j $j0} {$j <= $j1} {incr j} {
+                dict lappend cells $i,$j $number
+            }
         }
-        set boxes $next
+        set low_i [expr {min($low_i, $i0)}]
+        set low_j [expr {min($low_j, $j0)}]
+        set high_i [expr {max($high_i, $i1)}]
+        set high_j [expr {max($high_j, $j1)}]
+        incr number
     }
-    return $boxes
+    return [list $low_i $low_j $high_i $high_j $cells]
+}
+
+# List the indexed boxes in every bucket that a window touches, by number in ascending order
+proc rules::near {grid x0 y0 x1 y1} {
+    variable bucket
+    lassign $grid low_i low_j high_i high_j cells
+    if {$low_i == Inf} {return {}}
+    set i0 [expr {int(max($low_i, floor($x0 / $bucket)))}]
+    set j0 [expr {int(max($low_j, floor($y0 / $bucket)))}]
+    set i1 [expr {int(min($high_i, floor($x1 / $bucket)))}]
+    set j1 [expr {int(min($high_j, floor($y1 / $bucket)))}]
+    set found {}
+    for {set i $i0} {$i <= $i1} {incr i} {
+        for {set j $j0} {$j <= $j1} {incr j} {
+            if {[dict exists $cells $i,$j]} {lappend found {*}[dict get $cells $i,$j]}
+        }
+    }
+    return [lsort -integer -unique $found]
+}
+
+proc rules::pick {boxes numbers} {
+    return [lmap number $numbers {lindex $boxes $number}]
+}
+
+# Cut each box by the cutters that touch it, in the cutters' own order
+proc rules::subtract_all {boxes cutters} {
+    set grid [index $cutters]
+    set result {}
+    foreach box $boxes {
+        set parts [list $box]
+        foreach cutter [pick $cutters [near $grid {*}$box]] {
+            set next {}
+            foreach part $parts {
+                lappend next {*}[subtract $part $cutter]
+            }
+            set parts $next
+        }
+        lappend result {*}$parts
+    }
+    return $result
 }
 
 proc rules::intersect_all {boxes masks} {
+    set grid [index $masks]
     set result {}
     foreach box $boxes {
         lassign $box x0 y0 x1 y1
-        foreach mask $masks {
+        foreach mask [pick $masks [near $grid $x0 $y0 $x1 $y1]] {
             lassign $mask mx0 my0 mx1 my1
             set ix0 [expr {max($x0, $mx0)}]
             set iy0 [expr {max($y0, $my0)}]
@@ -128,20 +190,52 @@ proc rules::intersect_all {boxes masks} {
     return $result
 }
 
-# Distance from a point to the nearest box
-proc rules::nearest {x y boxes} {
+# Distance from a point to the nearest box, or to the first box found within enough
+proc rules::nearest {x y boxes {enough -1.0}} {
     set best Inf
     foreach box $boxes {
         lassign $box x0 y0 x1 y1
         set dx [expr {$x < $x0 ? $x0 - $x : ($x > $x1 ? $x - $x1 : 0.0)}]
         set dy [expr {$y < $y0 ? $y0 - $y : ($y > $y1 ? $y - $y1 : 0.0)}]
         set distance [expr {hypot($dx, $dy)}]
-        if {$distance < $best} {set best $distance}
+        if {$distance < $best} {
+            set best $distance
+            if {$best <= $enough} break
+        }
     }
     return $best
 }
 
-# Farthest point of a box from every tie, sampled on a grid that includes the corners
+# Find the ties that can be nearest to some point of a box, nearest to its centre first
+proc rules::ties_near {box ties grid} {
+    variable bucket
+    if {[llength $ties] == 0} {return {}}
+    lassign $box x0 y0 x1 y1
+    set x [expr {($x0 + $x1) / 2.0}]
+    set y [expr {($y0 + $y1) / 2.0}]
+
+    # Widen a square around the centre until it holds a tie
+    set reach $bucket
+    while 1 {
+        set found [near $grid [expr {$x - $reach}] [expr {$y - $reach}] \
+            [expr {$x + $reach}] [expr {$y + $reach}]]
+        if {[llength $found]} break
+        set reach [expr {2.0 * $reach}]
+    }
+
+    # No point of the box is farther from a tie than that tie is from the centre plus half the
+    # diagonal, so a tie beyond this reach of the box can never be the nearest.
+    set reach [expr {[nearest $x $y [pick $ties $found]] + hypot($x1 - $x0, $y1 - $y0) / 2.0}]
+    set candidates {}
+    foreach tie [pick $ties [near $grid [expr {$x0 - $reach}] [expr {$y0 - $reach}] \
+            [expr {$x1 + $reach}] [expr {$y1 + $reach}]]] {
+        lappend candidates [list [nearest $x $y [list $tie]] $tie]
+    }
+    return [lmap candidate [lsort -real -index 0 $candidates] {lindex $candidate 1}]
+}
+
+# Farthest point of a box from every tie, sampled on a grid that includes the corners. A point
+# stops at the first tie no farther than the worst so far, because it cannot raise the worst then.
 proc rules::farthest {box ties} {
     variable step
     lassign $box x0 y0 x1 y1
@@ -153,7 +247,7 @@ proc rules::farthest {box ties} {
         set x [expr {$x0 + ($x1 - $x0) * $i / double($columns)}]
         for {set j 0} {$j <= $rows} {incr j} {
             set y [expr {$y0 + ($y1 - $y0) * $j / double($rows)}]
-            set distance [nearest $x $y $ties]
+            set distance [nearest $x $y $ties $worst]
             if {$distance > $worst} {
                 set worst $distance
                 set where [list $x $y]
@@ -171,10 +265,11 @@ proc rules::tie_check {layers} {
     set nwell [expr {[dict exists $layers NWELL] ? [dict get $layers NWELL] : {}}]
     set nplus [subtract_all [subtract_all $diff $psd] $nwell]
     set ties [subtract_all [intersect_all $diff $psd] $nwell]
+    set grid [index $ties]
     set worst 0.0
     set violations {}
     foreach area $nplus {
-        lassign [farthest $area $ties] distance x y
+        lassign [farthest $area [ties_near $area $ties $grid]] distance x y
         if {$distance > $worst} {set worst $distance}
         if {$distance > $tie_reach} {
             lappend violations [format "LU.b: N+ at (%.2f, %.2f) is %s um from a substrate tie" \
@@ -184,35 +279,58 @@ proc rules::tie_check {layers} {
     return [list [llength $nplus] $worst $violations]
 }
 
-proc rules::same {a b} {
-    return [expr {abs($a - $b) < 1e-6}]
+# Key each edge of a box, paired with the key of a partner across that edge. Coordinates are
+# rounded to 1 pm, because an edge worked out from two different centres and sizes can differ in
+# its last bits.
+proc rules::edges {box} {
+    lassign [lmap value $box {expr {round($value * 1e6)}}] x0 y0 x1 y1
+    return [list "bottom $x0 $x1 $y0" "top $x0 $x1 $y0" "top $x0 $x1 $y1" "bottom $x0 $x1 $y1" \
+        "left $y0 $y1 $x0" "right $y0 $y1 $x0" "right $y0 $y1 $x1" "left $y0 $y1 $x1"]
+}
+
+# Find a live box other than number that has an edge of that key
+proc rules::owner {owners live key number} {
+    if {![dict exists $owners $key]} {return ""}
+    foreach owner [dict get $owners $key] {
+        if {$owner != $number && [dict exists $live $owner]} {return $owner}
+    }
+    return ""
 }
 
 # Join boxes that share a whole edge, so that a line cut into strips is one line again
 proc rules::join_strips {boxes} {
-    set joined 1
-    while {$joined} {
-        set joined 0
-        set count [llength $boxes]
-        for {set i 0} {$i < $count && !$joined} {incr i} {
-            lassign [lindex $boxes $i] ax0 ay0 ax1 ay1
-            for {set k [expr {$i + 1}]} {$k < $count} {incr k} {
-                lassign [lindex $boxes $k] bx0 by0 bx1 by1
-                set merged {}
-                if {[same $ax0 $bx0] && [same $ax1 $bx1] && ([same $ay1 $by0] || [same $by1 $ay0])} {
-                    set merged [list $ax0 [expr {min($ay0, $by0)}] $ax1 [expr {max($ay1, $by1)}]]
-                } elseif {[same $ay0 $by0] && [same $ay1 $by1] && ([same $ax1 $bx0] || [same $bx1 $ax0])} {
-                    set merged [list [expr {min($ax0, $bx0)}] $ay0 [expr {max($ax1, $bx1)}] $ay1]
-                }
-                if {[llength $merged]} {
-                    set boxes [lreplace [lreplace $boxes $k $k] $i $i $merged]
-                    set joined 1
-                    break
-                }
-            }
+    set live [dict create]
+    set owners [dict create]
+    set queue {}
+    foreach box $boxes {
+        set number [llength $queue]
+        dict set live $number $box
+        foreach {edge partner} [edges $box] {dict lappend owners $edge $number}
+        lappend queue $number
+    }
+
+    # Take each box, the joined ones too, and join it to the first live box across any edge
+    for {set head 0} {$head < [llength $queue]} {incr head} {
+        set number [lindex $queue $head]
+        if {![dict exists $live $number]} continue
+        set box [dict get $live $number]
+        foreach {edge partner} [edges $box] {
+            set other [owner $owners $live $partner $number]
+            if {$other eq ""} continue
+            lassign $box ax0 ay0 ax1 ay1
+            lassign [dict get $live $other] bx0 by0 bx1 by1
+            set joined [list [expr {min($ax0, $bx0)}] [expr {min($ay0, $by0)}] \
+                [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]]
+            dict unset live $number
+            dict unset live $other
+            set number [llength $queue]
+            dict set live $number $joined
+            foreach {edge partner} [edges $joined] {dict lappend owners $edge $number}
+            lappend queue $number
+            break
         }
     }
-    return $boxes
+    return [dict values $live]
 }
 
 # Spacing beside wide lines: run is the overlap of the facing sides
@@ -220,19 +338,24 @@ proc rules::space_check {layers} {
     variable wide_rules
     set violations {}
     set lines [dict create]
+    set grids [dict create]
     foreach {layer least_width least_run spacing} $wide_rules {
         if {![dict exists $layers $layer]} continue
         if {![dict exists $lines $layer]} {
-            dict set lines $layer [lsort -real -index 0 [join_strips [dict get $layers $layer]]]
+            set boxes [lsort -real -index 0 [join_strips [dict get $layers $layer]]]
+            dict set lines $layer $boxes
+            dict set grids $layer [index $boxes]
         }
         set boxes [dict get $lines $layer]
+        set grid [dict get $grids $layer]
         set count [llength $boxes]
         for {set i 0} {$i < $count} {incr i} {
             lassign [lindex $boxes $i] ax0 ay0 ax1 ay1
             set a_width [expr {min($ax1 - $ax0, $ay1 - $ay0)}]
-            for {set k [expr {$i + 1}]} {$k < $count} {incr k} {
+            foreach k [near $grid [expr {$ax0 - $spacing}] [expr {$ay0 - $spacing}] \
+                    [expr {$ax1 + $spacing}] [expr {$ay1 + $spacing}]] {
+                if {$k <= $i} continue
                 lassign [lindex $boxes $k] bx0 by0 bx1 by1
-                if {$bx0 >= $ax1 + $spacing} break
                 set b_width [expr {min($bx1 - $bx0, $by1 - $by0)}]
                 if {max($a_width, $b_width) <= $least_width} continue
                 set run_x [expr {min($ax1, $bx1) - max($ax0, $bx0)}]
@@ -253,7 +376,8 @@ proc rules::space_check {layers} {
                 if {$gap >= $spacing - 1e-6} continue
 
                 # Count only the stretch of the gap that no metal of the layer fills
-                foreach open [subtract_all [list $space] [intersect_all $boxes [list $space]]] {
+                set fill [intersect_all [pick $boxes [near $grid {*}$space]] [list $space]]
+                foreach open [subtract_all [list $space] $fill] {
                     lassign $open x0 y0 x1 y1
                     set run [expr {$along ? $y1 - $y0 : $x1 - $x0}]
                     set across [expr {$along ? $x1 - $x0 : $y1 - $y0}]
@@ -298,12 +422,14 @@ proc rules::main {path} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: rules.tcl LAYOUT.cif"
+    if {[llength $argv] < 1} {
+        puts stderr "usage: rules.tcl LAYOUT.cif ..."
         exit 2
     }
-    if {[catch {rules::main [lindex $argv 0]} message]} {
-        puts stderr "rules: $message"
-        exit 1
+    foreach path $argv {
+        if {[catch {rules::main $path} message]} {
+            puts stderr "rules: $message"
+            exit 1
+        }
     }
 }

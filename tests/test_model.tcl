@@ -88,7 +88,9 @@ set expected "SRAM_VDD 1.2 SRAM_T_SAE_NS 1.25 SRAM_T_SENSE_RISE_NS 0.3255 SRAM_T
 check "worst values first" {parameters core_first sa} $expected
 check "worst values last" {parameters core_last sa} $expected
 check "missing core figure fails" {parameters core_missing sa} "error: *printed no t_sae_ns*"
-check "alpha printed twice fails" {parameters core_twice sa} "error: *alpha_mv 2 times*"
+# alpha of rows 0 and 1: the smaller boost is the model's, whichever row prints it
+check "smaller alpha of two rows, first" {dict get [parameters core_twice sa] SRAM_ALPHA_MV} 95.5
+check "smaller alpha of two rows, last" {dict get [parameters core_twice_swapped sa] SRAM_ALPHA_MV} 95.5
 check "garbled core figure fails" {parameters core_garbled sa} "error: *dip_mv = '6l'*"
 check "failed sa figure fails" {parameters core_first sa_garbled} "error: *t_sense_fall_heavy_ns = 'failed'*"
 check "missing sa load fails" {parameters core_first sa_missing} "error: *printed no c_wire_heavy_ff*"

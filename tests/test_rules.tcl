@@ -13,12 +13,21 @@ proc rules_run {name} {
     return $figures
 }
 
-proc spacing {name} {
+proc case_layers {name} {
     global cases
     set channel [open [file join $cases $name.cif]]
     set layers [rules::parse [read $channel]]
     close $channel
-    return [llength [lindex [rules::space_check $layers] 1]]
+    return $layers
+}
+
+proc spacing {name} {
+    return [llength [lindex [rules::space_check [case_layers $name]] 1]]
+}
+
+proc joined {name} {
+    set boxes [rules::join_strips [dict get [case_layers $name] MET1]]
+    return [lsort [lmap box $boxes {lmap value $box {format %.2f $value}}]]
 }
 
 # tie distance, whole script
@@ -46,11 +55,31 @@ check "Metal2 0.39 um line at 0.23 um" {spacing m2_wide0p39_gap0p23} 0
 check "TopMetal2 4.9 um beside a 5.1 um line" {spacing tm2_gap4p9} 1
 check "TopMetal2 5.1 um beside a 5.1 um line" {spacing tm2_gap5p1} 0
 
+# box index, with buckets 2 um wide
+check "tie five buckets away" {rules_run tie_far_bucket} "lu_worst_um 10.200 lu_violations 0 *"
+check "straight tie beyond a diagonal one" {rules_run tie_diagonal} "lu_worst_um 4.000 lu_violations 0 *"
+check "tie in the area's bucket beats one in the next" {rules_run tie_own_bucket} "lu_worst_um 0.800 lu_violations 0 *"
+check "tie in the area's bucket, swapped" {rules_run tie_own_bucket_swapped} "lu_worst_um 0.800 lu_violations 0 *"
+check "tie across a bucket edge beats one in the area's bucket" {rules_run tie_neighbour_bucket} "lu_worst_um 0.600 lu_violations 0 *"
+check "tie across a bucket edge, swapped" {rules_run tie_neighbour_bucket_swapped} "lu_worst_um 0.600 lu_violations 0 *"
+check "area and tie starting on bucket edges" {rules_run tie_on_bucket_edge} "lu_worst_um 2.000 lu_violations 0 *"
+check "ends of a long area nearest to different ties" {rules_run tie_long_area} "lu_worst_um 11.000 lu_violations 0 *"
+check "tie beyond the reach of the area's centre" {rules_run tie_above_middle} "lu_worst_um 5.000 lu_violations 0 *"
+check "six pieces out of order join to one line" {joined m1_strips_shuffled} "{0.00 0.00 1.20 0.32} {0.00 0.53 1.20 0.69}"
+check "line of six pieces out of order" {spacing m1_strips_shuffled} 1
+check "boxes sharing part of an edge stay apart" {llength [joined m1_notch]} 3
+check "wide line ending on a bucket edge" {spacing m1_bucket_edge} 1
+check "bucket edge inside the gap" {spacing m1_bucket_gap} 1
+check "bridge leaving two stretches of 0.9 um" {spacing m1_bridge_0p9} 0
+check "bridge leaving two stretches of 1.1 um" {spacing m1_bridge_1p1} 2
+check "narrow lines beside the middle of a long rail" {spacing m1_rail_middle} 1
+
 # bad input
 check "missing layout fails" {rules_run no_such_layout} "error: *no layout at*"
 check "garbled layout fails" {rules_run garbled} "error: *bad box*"
 check "empty layout fails" {rules_run empty} "error: *no geometry*"
 check "metal without transistors fails" {rules_run m1_gap0p23_run1p1} "error: *no N+ area*"
+check "transistors without metal fail" {rules_run tie_no_metal} "error: *no metal lines*"
 check "gap filled by a third box" {spacing m1_gap_filled} 0
 check "notch beside a bridge" {spacing m1_notch} 1
 check "P+ in a well of two boxes is no tie" {rules_run tie_split_well} "lu_violations 1 *"

@@ -10,7 +10,7 @@ proc snm_case {left_threshold right_threshold gain {low 0}} {
     set skip 0
     foreach line [split $deck \n] {
         if {[regexp {^\+} $line] && $skip} continue
-        set skip [regexp {^(xrow|xdrv|xp[ud]|xpg)} $line]
+        set skip [expr {[regexp {^(xcore|xdrv|vsae)} $line] || [regexp {^x\S*\s.*\sbitcell_probe\s*$} $line]}]
         if {$skip || [regexp {^\.include} $line]} continue
         lappend kept $line
     }
@@ -73,30 +73,39 @@ check "missing bench fails" {
     string match "*couldn't open*" $message
 } 1
 
-# half cells of the bench against the bitcell schematic
-proc device_sizes {text pattern} {
-    set sizes {}
-    foreach {all name width length} [regexp -all -inline -nocase $pattern $text] {
-        dict set sizes [string tolower $name] "$width $length"
-    }
-    return $sizes
+# bitcell_probe copies of the bench, one for each curve
+proc probe_ports {} {
+    global root
+    set channel [open [file join $root netlist bitcell_probe.spice]]
+    set netlist [read $channel]
+    close $channel
+    if {![regexp -line {^\.subckt bitcell_probe (.*)$} $netlist -> ports]} {error "no bitcell_probe subcircuit"}
+    return [string tolower $ports]
 }
 
-check "snm half cells match the bitcell's sizes" {
-    set channel [open [file join $root cells bitcell.sch]]
-    set schematic [read $channel]
-    close $channel
+check "snm deck drives Q of one bitcell_probe and QB of the other, reading the other node" {
     set channel [open [file join $root benches snm.sp]]
-    set bench [read $channel]
+    set bench [string tolower [read $channel]]
     close $channel
-    set cell [device_sizes $schematic {name=M(P[UDG][LR]) l=(\S+) w=(\S+)}]
-    set halves [device_sizes $bench {\nx(p[udg][lr]) \S+ \S+ \S+ \S+ sg13_lv_\w+ w=(\S+) l=(\S+)}]
-    set mismatched {}
-    dict for {name size} $cell {
-        lassign $size length width
-        if {![dict exists $halves $name] || [dict get $halves $name] ne "$width $length"} {
-            lappend mismatched $name
-        }
+    set ports [probe_ports]
+
+    # Collect the nodes that ideal sources drive and the nodes written out
+    set driven {}
+    foreach {all node} [regexp -all -inline -line {^[ev]\S* (\S+) 0 } $bench] {
+        lappend driven $node
     }
-    list [dict size $cell] $mismatched
-} {6 {}}
+    set written [join [regexp -all -inline -line {^wrdata .*$} $bench]]
+
+    # Name each copy by the storage node that it drives
+    set curves {}
+    foreach {all nodes} [regexp -all -inline -line {^x\S* (.*) bitcell_probe\s*$} $bench] {
+        set node [dict create]
+        foreach port $ports net $nodes {dict set node $port $net}
+        set q [dict get $node q]
+        set qb [dict get $node qb]
+        set reads_qb [expr {$q in $driven && $qb ni $driven && [string match "*v($qb)*" $written]}]
+        set reads_q [expr {$qb in $driven && $q ni $driven && [string match "*v($q)*" $written]}]
+        lappend curves [expr {$reads_qb ? "q" : $reads_q ? "qb" : "neither"}]
+    }
+    lsort $curves
+} {q qb}

@@ -104,3 +104,48 @@ The first model checked its inputs with `$isunknown({CE, WE, A, TM_NOASSIST})`. 
 x, and the first reset test counted 2227 unknown controller outputs. The model now tests the XOR
 reduction of the same bits against x, and the model's tests check that a known read returns its
 word.
+
+## Wordline pulled off VDD by the amplifiers with TM_NOASSIST set
+
+With TM_NOASSIST set, the extracted core's wordline sat 19.2 mV from VDD at sf_cold and 25.4 mV at
+ff, 1.08 V, 85 C, against 30 mV allowed. The whole deviation came in the reads, in the 0.1 ns after
+SAE rose. Each StrongARM's input pair pulls its bitlines down by 0.3 to 0.55 V when the tail
+turns on, and the bitlines couple into the wordline through the access devices and about 0.25 fF of
+wire a line, while TG1 and the decoder's inv_8 alone hold it. With the amplifiers of columns 1 to 15
+taken off the bitlines in a copy of the core bench at sf_cold, the deviation fell from 18.2 mV to
+0.9 mV.
+
+A tail switch of half the width slowed the kickback and took only a quarter off (19.4 mV at the
+crossing), so the hold was strengthened instead. Each driver now has a PMOS from VDD to WL, 14 um
+at L 0.2 um, on while WLIN and TM_NOASSIST are both high (NHG = NAND2(NA, WLIN)). L 0.2 um leaks
+1.0 nA/um against 4.3 nA/um at 0.13 um (ff, 1.32 V, 85 C), for 1.7 times the on resistance, so the
+device that gives the same hold leaks a quarter as much, about 14 nA a row while idle. Its drain
+added enough wordline capacitance to take alpha from 89 to 67 mV at sf_cold, so Cb grew from 1.6 to
+1.85 um square (4.1 to 5.4 fF), which restored 85 mV. On the extracted core the deviation is now
+2.9 mV at sf_cold and 7.9 mV at ff, 1.08 V, 85 C, and 2.1 mV at tt on the whole extracted macro.
+
+## Drawn timing chain twice as slow as the schematic's
+
+On the first extraction of the whole macro, SAE rose 3.30 ns after CLK at tt and DOUT0 followed at
+3.79 ns, against 1.70 ns and 2.1 ns for the schematic periphery. The eight dly_1 stages ran at 0.31
+to 0.38 ns each instead of about 0.15 ns, because every stage of the drawn chain drives 2.6 fF of
+pin bars and tracks (6 fF at the taps with risers to the other rows) beside about 2 fF of gate.
+dly_1 is now four times as wide at the same 0.5 um length, so that its own load sets its delay
+again: SAE rises at 2.03 ns and DOUT0 at 2.58 ns at tt on the extracted macro, with the wordline at
+1.23 ns. A shorter channel would have done the same but moved the cell's pins, which the timing
+row's tracks are drawn around.
+
+## Model parameters taken without the drawn periphery
+
+The model took CLK to SAE and the wordline levels from the core bench, whose control gates are
+joined by ideal nets. With the periphery drawn, that bench no longer reflects the macro's timing, so
+the model bench and the self-test bench now take their wordline and timing figures from the macro's
+wordline bench, which simulates the whole extracted macro. With two rows measured, the model's
+alpha is the smaller of the two.
+
+## Block corners closer than the Metal4 spacing
+
+The columns block, the array block and the odd amplifiers were first stacked edge to edge. Their
+end straps (the columns' VDD and VSS, the array's outer VDDA) then met corner to corner 0.20 um
+apart, under the 0.21 um Metal4 spacing. The blocks now sit 0.3 um apart and the bitlines cross the
+gap on Metal2.
