@@ -10,7 +10,7 @@ CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells netlists layout rules generated check signoff test sa_pair crossings tolerance plots clean
+.PHONY: all cells netlists layout rules irdrop generated check signoff test sa_pair crossings tolerance plots clean
 
 all: array
 
@@ -28,7 +28,7 @@ netlists: cells
 	tclsh benches/array_gen.tcl
 
 # drawn core and macro: Magic databases, GDS, flat CIF for the own rule script, the macro's LEF
-LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+LAYOUT_SCRIPTS := $(filter-out layout/irdrop.tcl,$(wildcard layout/*.tcl))
 
 layout: build/layout/sram16x16.mag
 
@@ -44,6 +44,19 @@ build/layout/sram16x16.mag: $(LAYOUT_SCRIPTS)
 rules: layout
 	@start=$$(date +%s); tclsh layout/rules.tcl build/layout/core.cif build/layout/sram16x16.cif | tee build/rules.log; \
 	    echo "rules: $$(( $$(date +%s) - start )) s"
+
+# IR drop at the far drivers and amplifiers in reads at tt, on a resistance extraction of the
+# macro's supplies (outside CI, about 10 min on one core)
+irdrop: layout
+	@rm -rf build/irdrop && mkdir -p build/irdrop
+	@{ start=$$(date +%s); \
+	   if $(MAGIC) layout/irdrop.tcl build/irdrop </dev/null > build/irdrop/extract.log 2>&1; then \
+	       grep '^irdrop:' build/irdrop/extract.log; tclsh benches/irdrop.tcl build/irdrop; \
+	   else \
+	       grep '^irdrop:' build/irdrop/extract.log; echo "irdrop: FAIL Magic stopped, see build/irdrop/extract.log"; false; \
+	   fi; echo $$? > build/irdrop/status; \
+	   echo "irdrop: $$(( $$(date +%s) - start )) s in all"; } 2>&1 | tee build/irdrop/irdrop.log
+	@exit $$(cat build/irdrop/status)
 
 # pictures of the drawn core and macro for the documents
 doc/core_layout.png: build/layout/sram16x16.mag layout/plot.py
