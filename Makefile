@@ -63,7 +63,7 @@ doc/core_layout.png: build/layout/sram16x16.mag layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=$@
 
 doc/macro_layout.png: build/layout/sram16x16.mag layout/plot.py
-	klayout -zz -r layout/plot.py -rd gds=build/layout/sram16x16.gds -rd png=$@
+	klayout -zz -r layout/plot.py -rd gds=build/layout/sram16x16.gds -rd png=$@ -rd width=800
 
 # datasheet plots from a whole sign-off run of the macro's configuration
 RUN ?= build/signoff/sram16x16

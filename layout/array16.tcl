@@ -26,9 +26,18 @@ namespace eval array16_layout {
     variable cross {PL1 PL3 PH0 PH1 PH2 PH3 WLEN WR NA}
     variable vss_columns {3 12}
 
+    # VDDW joints along each driver's VDD rail, from the driver's edge at its gates, each a via
+    # array up to a Metal4 pad under the VDD stripe that macro.tcl lays over the rail
+    variable rail_joints {1.5 11.5 21.5 31.5 41.3}
+    variable joint_columns 3
+    variable joint_rows 2
+    variable joint_pad 1.7
+    variable via_pitch 0.42
+
     variable size
     variable pins
     variable bus_x
+    variable joint_pads
 }
 
 # Read a leaf's size and the boxes of its labels, relative to its lower left corner
@@ -94,6 +103,22 @@ proc array16_layout::supply_stack {x y {from 1}} {
     draw::rect metal3 [expr {$x - 0.30}] [expr {$y - 0.20}] [expr {$x + 0.30}] [expr {$y + 0.20}]
     if {$from == 1} {
         draw::rect metal2 [expr {$x - 0.30}] [expr {$y - 0.20}] [expr {$x + 0.30}] [expr {$y + 0.20}]
+    }
+}
+
+# Via arrays from metal `from` up to Metal4 centred on (x, y), with pads of every metal around them
+proc array16_layout::supply_array {x y columns rows {from 1}} {
+    variable via_pitch
+    set half_x [expr {($columns - 1) * $via_pitch / 2.0}]
+    set half_y [expr {($rows - 1) * $via_pitch / 2.0}]
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j < $rows} {incr j} {
+            draw::stack [expr {$x - $half_x + $i * $via_pitch}] [expr {$y - $half_y + $j * $via_pitch}] $from 4
+        }
+    }
+    foreach layer [lrange {metal2 metal3} [expr {$from - 1}] end] {
+        draw::rect $layer [expr {$x - $half_x - 0.30}] [expr {$y - $half_y - 0.20}] \
+            [expr {$x + $half_x + 0.30}] [expr {$y + $half_y + 0.20}]
     }
 }
 
@@ -190,9 +215,15 @@ proc array16_layout::draw {} {
     variable stubs
     variable cross
     variable vss_columns
+    variable rail_joints
+    variable joint_columns
+    variable joint_rows
+    variable joint_pad
+    variable via_pitch
     variable size
     variable pins
     variable bus_x
+    variable joint_pads
 
     # Read the leaves
     set columns {}
@@ -281,7 +312,27 @@ proc array16_layout::draw {} {
     # Tie the driver rails to the outer VDDW and VSS straps
     foreach x $vddw_x {
         for {set index 1} {$index < 8} {incr index 2} {
-            supply_stack $x [expr {$bottom + $index * $slot_height}]
+            supply_array $x [expr {$bottom + $index * $slot_height}] 1 $joint_rows
+        }
+    }
+
+    # Join the driver VDD rails to Metal4 pads along the drivers
+    # The pads stay within a stripe's width of the rail, clear of the drivers' own Metal3 and
+    # Metal4, and macro.tcl joins them to the VDD stripes as VDDW straps.
+    set joint_pads {}
+    for {set index 1} {$index < 8} {incr index 2} {
+        set y [expr {$bottom + $index * $slot_height}]
+        foreach offset $rail_joints {
+            foreach x [list [expr {$left_driver + $offset}] [expr {$right_driver + $driver_width - $offset}]] {
+                supply_array $x $y $joint_columns $joint_rows
+                set half [expr {(($joint_columns - 1) * $via_pitch + 0.30) / 2.0}]
+                set x1 [expr {$x - $half}]
+                set x2 [expr {$x + $half}]
+                set y1 [expr {$y - $joint_pad / 2.0}]
+                set y2 [expr {$y + $joint_pad / 2.0}]
+                draw::rect metal4 $x1 $y1 $x2 $y2
+                lappend joint_pads VDDW $x1 $x2 $y1 $y2
+            }
         }
     }
     foreach x $vss_outer_x {

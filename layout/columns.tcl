@@ -34,6 +34,13 @@ namespace eval columns_layout {
 
     # Metal5 bands over the amplifiers, half height
     variable band 0.8
+
+    # VDDP risers from the band to the bottom edge, one per amplifier between its feed and its
+    # right DIN line (x from the amplifier's left edge), for macro.tcl to join to the ring, each
+    # also tied down to the VDD rail where the amplifier has no Metal2
+    variable riser_x 4.7
+    variable riser_width 1.0
+    variable risers
 }
 
 proc columns_layout::column_x {column} {
@@ -53,15 +60,20 @@ proc columns_layout::middle {bounds axis} {
 }
 
 # Join a rail of net to the straps of that net at both ends
-proc columns_layout::tap {net y} {
+# The via arrays move inward at the block's edges, so that their pads stay inside the block.
+proc columns_layout::tap {net y bottom top} {
     variable straps
+    set y [expr {min(max($y, $bottom + 0.4), $top - 0.4)}]
     foreach {name x1 x2} $straps {
         if {$name ne $net} continue
-        draw::rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-        draw::rect metal3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+        foreach layer {metal1 metal2 metal3} {
+            draw::rect $layer $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+        }
         set x [expr {($x1 + $x2) / 2.0}]
-        foreach dx {-0.22 0.22} {
-            draw::stack [expr {$x + $dx}] $y 1 4
+        foreach dx {-0.21 0.21} {
+            foreach dy {-0.21 0.21} {
+                draw::stack [expr {$x + $dx}] [expr {$y + $dy}] 1 4
+            }
         }
     }
 }
@@ -95,6 +107,9 @@ proc columns_layout::draw {} {
     variable sa_well
     variable driver_well
     variable precharge_well
+    variable riser_x
+    variable riser_width
+    variable risers
 
     # read the leaves
     lassign [draw::bounds sa] - - sa_width sa_height
@@ -161,7 +176,7 @@ proc columns_layout::draw {} {
         VSS [expr {$latch_y + $latch_vss_low}] [expr {$driver_y + $driver_vss_high}] \
         VDDP [expr {$driver_y + $driver_vdd_low}] [expr {$precharge_y + $precharge_vdd_high}]] {
         draw::rect metal1 $rail_left $y1 $right $y2
-        tap $net [expr {($y1 + $y2) / 2.0}]
+        tap $net [expr {($y1 + $y2) / 2.0}] 0 $top
     }
 
     # run the control lines from the left edge across all columns
@@ -203,6 +218,30 @@ proc columns_layout::draw {} {
                 [expr {$x + 0.1}] [expr {$sa_ground_tap + 0.375}]
             draw::stack $x $sa_ground_tap 2 5
         }
+    }
+
+    # drop the band to the bottom edge on Metal4 beside every feed
+    set risers {}
+    for {set column 0} {$column < 16} {incr column 2} {
+        set x [expr {[column_x $column] + $amplifier_offset + $riser_x}]
+        set x1 [expr {$x - $riser_width / 2.0}]
+        set x2 [expr {$x + $riser_width / 2.0}]
+        draw::rect metal4 $x1 0 $x2 [expr {$vdd_y + $band}]
+        foreach dx {-0.21 0.21} {
+            foreach dy {-0.63 -0.21 0.21 0.63} {
+                draw::via4 [expr {$x + $dx}] [expr {$vdd_y + $dy}]
+            }
+        }
+        foreach layer {metal2 metal3 metal4} {
+            draw::rect $layer [expr {$x - 0.52}] [expr {$vdd_y - 0.57}] [expr {$x + 0.52}] [expr {$vdd_y + 0.57}]
+        }
+        foreach dx {-0.42 0 0.42} {
+            draw::via1 [expr {$x + $dx}] $vdd_y
+            foreach dy {-0.42 0 0.42} {
+                draw::stack [expr {$x + $dx}] [expr {$vdd_y + $dy}] 2 4
+            }
+        }
+        lappend risers VDDP $x1 $x2
     }
 
     # run the even columns' bitlines down to their amplifier, BLB stepping

@@ -26,20 +26,13 @@ proc core_layout::label_box {cell name} {
     return [box values]
 }
 
-proc core_layout::height {cell} {
+# Return a cell's width and height
+proc core_layout::size {cell} {
     load $cell
     select top cell
-    set bounds [box values]
+    lassign [box values] x1 y1 x2 y2
     select clear
-    return [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
-}
-
-proc core_layout::width {cell} {
-    load $cell
-    select top cell
-    set bounds [box values]
-    select clear
-    return [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
 proc core_layout::rect {layer x1 y1 x2 y2} {
@@ -79,12 +72,12 @@ proc core_layout::draw {} {
     variable row_y
     variable sa_top
 
-    set edge [width mlwd]
+    set edge [lindex [size mlwd] 0]
     set row_x [expr {$edge + $row_gap}]
     set sa_x [expr {$row_x + 0.10}]
 
     set wl_stub [label_box mlwd WL]
-    set sa_height [height sa]
+    set sa_height [lindex [size sa] 1]
     set sae_box [label_box sa SAE]
     set dout_box [label_box sa DOUT]
     lassign [label_box sa BL] x1 - x2

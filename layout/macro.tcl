@@ -15,6 +15,7 @@ namespace eval macro_layout {
     variable ring_width 1.0
     variable vdd_ring 0.2
     variable vss_ring 1.6
+    variable ring_clear 0.3
 
     # channel between the periphery and the array block for the decode and mode lines
     # Tracks run bottom to top in this order. WR sits under NA and NA under the predecode lines,
@@ -37,6 +38,14 @@ namespace eval macro_layout {
     variable stripe_width 1.6
     variable stripes_low {VSS 26.0 VDD 30.0 VSS 43.0 VDD 47.0}
     variable stripes_top {VDD 128.0 VSS 136.0}
+
+    # Metal4 drops from the ring's bottom to the lower VDD stripe over the columns, centred between
+    # each amplifier's two DIN lines (x from the array's left edge), which hold no other Metal4
+    # below the stripe
+    variable drop_width 1.0
+    variable drops {7.7 14.9 22.1 29.6 37.1 44.3 51.5}
+    variable drop_stripe 30.0
+    variable strap_overlap 0.5
 
     variable origin
     variable size
@@ -119,15 +128,42 @@ proc macro_layout::via4_array {x1 y1 x2 y2} {
     }
 }
 
-# Join every strap of the listed nets that crosses a stripe of its own net
-proc macro_layout::join_straps {straps stripes} {
+# Return the stretches of lo to hi outside the blocked intervals, each kept clear of them
+proc macro_layout::gaps {lo hi blocked} {
+    variable ring_clear
+    set result {}
+    set start $lo
+    foreach {a b} [lsort -real -stride 2 $blocked] {
+        if {$a - $ring_clear > $start} {
+            lappend result $start [expr {$a - $ring_clear}]
+        }
+        set start [expr {max($start, $b + $ring_clear)}]
+    }
+    if {$hi > $start} {
+        lappend result $start $hi
+    }
+    set kept {}
+    foreach {a b} $result {
+        if {$b - $a >= 0.5} {
+            lappend kept $a $b
+        }
+    }
+    return $kept
+}
+
+# Join every strap of the listed nets that crosses a stripe of its own net, stripes being
+# stripe_width wide unless given
+proc macro_layout::join_straps {straps stripes {width ""}} {
     variable stripe_width
+    if {$width eq ""} {
+        set width $stripe_width
+    }
     foreach {net x1 x2 y1 y2} $straps {
         foreach {stripe_net y} $stripes {
             if {$stripe_net ne [string map {VDDA VDD VDDW VDD VDDP VDD} $net]} continue
-            set s1 [expr {$y - $stripe_width / 2.0}]
-            set s2 [expr {$y + $stripe_width / 2.0}]
-            if {$s1 < $y1 || $s2 > $y2} continue
+            set s1 [expr {$y - $width / 2.0}]
+            set s2 [expr {$y + $width / 2.0}]
+            if {$s1 < $y1 - 0.001 || $s2 > $y2 + 0.001} continue
             via4_array $x1 $s1 $x2 $s2
         }
     }
@@ -160,6 +196,10 @@ proc macro_layout::draw {} {
     variable stripe_width
     variable stripes_low
     variable stripes_top
+    variable drop_width
+    variable drops
+    variable drop_stripe
+    variable strap_overlap
     variable origin
     variable size
 
@@ -280,6 +320,73 @@ proc macro_layout::draw {} {
         via4_array [expr {$x2 - $ring_width}] [expr {$y - $stripe_width / 2.0}] $x2 [expr {$y + $stripe_width / 2.0}]
     }
 
+    # Carry the end straps and band risers of the columns out to the ring's bottom and of the top
+    # amplifiers out to its top on Metal4, each to the ring of its own net
+    # Each reaches into its block, because the blocks' straps stop short of their bounding boxes.
+    set reach {}
+    foreach {cell list side} [list \
+        columns [concat {VSS -3.4 -2.6 VDDP -2.2 -1.4 VDD -1.0 -0.2 VSS 59.6 60.4 VDDP 60.8 61.6 VDD 62.0 62.8} \
+            $columns_layout::risers] bottom \
+        sa_top [concat {VSS -2.2 -1.4 VDDP -1.0 -0.2 VSS 62.1 62.9 VDDP 63.3 64.1} $sa_top_layout::risers] top] {
+        foreach {net x1 x2 y1 y2} [straps_of $cell $list] {
+            set edge [expr {$net eq "VSS" ? $vss_ring : $vdd_ring}]
+            if {$side eq "bottom"} {
+                lassign [list $edge $y1] y1 y2
+                draw::rect metal4 $x1 $y1 $x2 [expr {$y2 + $strap_overlap}]
+            } else {
+                lassign [list $y2 [expr {$height - $edge}]] y1 y2
+                draw::rect metal4 $x1 [expr {$y1 - $strap_overlap}] $x2 $y2
+            }
+            lappend reach $net $x1 $x2 $y1 $y2
+            if {$net ne "VSS"} {
+                lappend cuts($side) $x1 $x2
+            }
+        }
+    }
+
+    # Drop the lower VDD stripe to the ring's bottom between the DIN lines
+    set top [expr {$margin + $drop_stripe - 3.0 + $stripe_width / 2.0}]
+    foreach x $drops {
+        set x1 [expr {$row_x + $x - $drop_width / 2.0}]
+        set x2 [expr {$row_x + $x + $drop_width / 2.0}]
+        draw::rect metal4 $x1 $vdd_ring $x2 $top
+        lappend reach VDD $x1 $x2 $vdd_ring $top
+        lappend cuts(bottom) $x1 $x2
+    }
+
+    # Double the VDD ring on the other metal, Metal5 over the sides and Metal4 under the top and
+    # bottom, with via4 between them wherever no corner or stripe array is
+    # The Metal4 under the bottom steps around the DIN pins. The VSS ring stays single, because
+    # the VDD stripes cross its sides on Metal5.
+    lassign $ring(VDD) x1 x2
+    set y1 $vdd_ring
+    set y2 [expr {$height - $vdd_ring}]
+    set blocked [list $y1 [expr {$y1 + $ring_width}] [expr {$y2 - $ring_width}] $y2]
+    foreach {net y} $stripes {
+        if {$net eq "VDD"} {
+            lappend blocked [expr {$y - $stripe_width / 2.0}] [expr {$y + $stripe_width / 2.0}]
+        }
+    }
+    foreach x [list $x1 [expr {$x2 - $ring_width}]] {
+        draw::rect metal5 $x $y1 [expr {$x + $ring_width}] $y2
+        foreach {a b} [gaps $y1 $y2 $blocked] {
+            via4_array $x $a [expr {$x + $ring_width}] $b
+        }
+    }
+    for {set bit 0} {$bit < 16} {incr bit} {
+        lassign [box_of columns DIN$bit] a - b
+        lappend cuts(bottom) $a $b
+    }
+    set corners [list $x1 [expr {$x1 + $ring_width}] [expr {$x2 - $ring_width}] $x2]
+    foreach y [list $y1 [expr {$y2 - $ring_width}]] side {bottom top} {
+        foreach {a b} [gaps $x1 $x2 $cuts($side)] {
+            draw::rect metal4 $a $y $b [expr {$y + $ring_width}]
+        }
+        foreach {a b} [gaps $x1 $x2 [concat $corners $cuts($side)]] {
+            via4_array $a $y $b [expr {$y + $ring_width}]
+        }
+    }
+
     # Join each domain's straps to the stripes of its net: VDDA, VDDW, VDDP and the latches' VDD
     # to VDD, each at its own straps
     set straps {}
@@ -287,6 +394,10 @@ proc macro_layout::draw {} {
         VDDA 0.00 0.60 VDDA 29.40 30.00 VDDA 58.80 59.40
         VDDW -51.05 -50.45 VDDW 109.85 110.45
         VSS -52.05 -51.45 VSS 12.90 13.50 VSS 45.90 46.50 VSS 110.85 111.45}]
+    foreach {net x1 x2 y1 y2} $array16_layout::joint_pads {
+        lassign [from_array [list $x1 $y1 $x2 $y2]] x1 y1 x2 y2
+        lappend straps $net $x1 $x2 $y1 $y2
+    }
     lappend straps {*}[straps_of columns {
         VSS -3.4 -2.6 VDDP -2.2 -1.4 VDD -1.0 -0.2
         VSS 59.6 60.4 VDDP 60.8 61.6 VDD 62.0 62.8}]
@@ -294,6 +405,12 @@ proc macro_layout::draw {} {
         VSS -2.2 -1.4 VDDP -1.0 -0.2 VSS 62.1 62.9 VDDP 63.3 64.1}]
     lappend straps {*}[straps_of periphery {VSS 30.2 31.0 VDDP 31.4 32.2 VDD 32.6 33.4}]
     join_straps $straps $stripes
+    set sides {}
+    foreach {net offset} [list VDD $vdd_ring VSS $vss_ring] {
+        lappend sides $net [expr {$offset + $ring_width / 2.0}] $net [expr {$height - $offset - $ring_width / 2.0}]
+    }
+    join_straps $reach $sides $ring_width
+    join_straps [lrange $reach end-[expr {5 * [llength $drops] - 1}] end] $stripes
 
     # Bring the pins out to the macro's edge on their own metal, and label them in port order
     set index 1

@@ -1,6 +1,7 @@
-# Core layout picture
+# Layout picture
 #
 # Run as: klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
+# (-rd width=N sets the picture's width in pixels, 1400 unless given)
 # KLayout's scripting is Python or Ruby, so this one script is not Tcl.
 
 import os
@@ -23,7 +24,7 @@ view.zoom_fit()
 
 # Keep the picture small for the repository, in the layout's proportions
 box = view.active_cellview().cell.dbbox()
-width = 1400
+width = int(globals().get("width", "1400"))
 height = int(width * box.height() / box.width()) + 40
 view.save_image(png, width, height)
 print("plot: wrote " + png)

@@ -24,6 +24,13 @@ namespace eval sa_top_layout {
     variable sa_ground_tap 35.1
     variable sa_well {2.95 14.43}
     variable band 0.8
+
+    # VDDP risers from the band to the top edge, one per amplifier beside its feed (x from the
+    # amplifier's left edge after turning), for macro.tcl to join to the ring, each also tied down
+    # to the VDD rail where the amplifier has no Metal2
+    variable riser_x 2.5
+    variable riser_width 1.0
+    variable risers
 }
 
 proc sa_top_layout::column_x {column} {
@@ -34,15 +41,20 @@ proc sa_top_layout::column_x {column} {
 }
 
 # Join a rail of net to the straps of that net at both ends
-proc sa_top_layout::tap {net y} {
+# The via arrays move inward at the block's edges, so that their pads stay inside the block.
+proc sa_top_layout::tap {net y bottom top} {
     variable straps
+    set y [expr {min(max($y, $bottom + 0.4), $top - 0.4)}]
     foreach {name x1 x2} $straps {
         if {$name ne $net} continue
-        draw::rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-        draw::rect metal3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+        foreach layer {metal1 metal2 metal3} {
+            draw::rect $layer $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+        }
         set x [expr {($x1 + $x2) / 2.0}]
-        foreach dx {-0.22 0.22} {
-            draw::stack [expr {$x + $dx}] $y 1 4
+        foreach dx {-0.21 0.21} {
+            foreach dy {-0.21 0.21} {
+                draw::stack [expr {$x + $dx}] [expr {$y + $dy}] 1 4
+            }
         }
     }
 }
@@ -71,6 +83,9 @@ proc sa_top_layout::draw {} {
     variable sa_ground_tap
     variable sa_well
     variable band
+    variable riser_x
+    variable riser_width
+    variable risers
 
     # read the amplifier, turning every y of its own about its height
     lassign [draw::bounds sa] - - width height
@@ -112,7 +127,7 @@ proc sa_top_layout::draw {} {
         VDDP {*}$vdd_rail \
         VSS [expr {$top - $vss_width}] $top] {
         draw::rect metal1 $rail_left $y1 $right $y2
-        tap $net [expr {($y1 + $y2) / 2.0}]
+        tap $net [expr {($y1 + $y2) / 2.0}] 0 $top
     }
 
     # run SAE from the left edge across all amplifiers
@@ -146,6 +161,30 @@ proc sa_top_layout::draw {} {
             draw::rect metal4 [expr {$x - 0.1}] [expr {$vss_y - 0.375}] [expr {$x + 0.1}] [expr {$vss_y + 0.375}]
             draw::stack $x $vss_y 2 5
         }
+    }
+
+    # raise the band to the top edge on Metal4 beside every feed
+    set risers {}
+    for {set column 1} {$column < 16} {incr column 2} {
+        set x [expr {[column_x $column] + $amplifier_offset + $riser_x}]
+        set x1 [expr {$x - $riser_width / 2.0}]
+        set x2 [expr {$x + $riser_width / 2.0}]
+        draw::rect metal4 $x1 [expr {$vdd_y - $band}] $x2 $top
+        foreach dx {-0.21 0.21} {
+            foreach dy {-0.63 -0.21 0.21 0.63} {
+                draw::via4 [expr {$x + $dx}] [expr {$vdd_y + $dy}]
+            }
+        }
+        foreach layer {metal2 metal3 metal4} {
+            draw::rect $layer [expr {$x - 0.52}] [expr {$vdd_y - 0.57}] [expr {$x + 0.52}] [expr {$vdd_y + 0.57}]
+        }
+        foreach dx {-0.42 0 0.42} {
+            draw::via1 [expr {$x + $dx}] $vdd_y
+            foreach dy {-0.42 0 0.42} {
+                draw::stack [expr {$x + $dx}] [expr {$vdd_y + $dy}] 2 4
+            }
+        }
+        lappend risers VDDP $x1 $x2
     }
 
     # bring the bitlines up from the bottom edge, BL stepping right on Metal3.

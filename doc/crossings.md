@@ -16,7 +16,32 @@ without mismatch, and prints signoff's table.
 | ff_hot_capwcs | ff | 1.32 V | 85 C | wcs | most boost, fast devices |
 | sf_hot_capwcs | sf | 1.32 V | 85 C | wcs | most boost, weak PMOS |
 
-## Extracted core
+## Whole drawn macro
+
+Run of `make crossings` on the tree of commit b51be20, 2026-12-24. The core bench of this
+configuration is the macro's wordline bench, which simulates the whole extracted macro and measures
+rows 0 (driver at the left) and 1 (driver at the right); the sa bench simulates the drawn amplifier
+and the snm bench the drawn bitcell (bitcell_probe) under the drawn core's lowered wordline. Each
+figure is the worst of both rows and of every value at that crossing (the least for dip, SAE-to-LOPEN
+time and SNM).
+
+| crossing | alpha (mV) | dip (mV) | V_low/VDD | TM_NOASSIST WL (mV) | wrong cells | SAE to LOPEN (ns) | CLK to DOUT0 (ns) | sa wrong decisions | SNM at V_low (mV) | SNM at VDD (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| limit | 50 to 150 | 20 to 200 | ≤ 0.5 | ≤ 30 | 0 | > 0 | ≤ 5 | 0 | ≥ 100 | > 0 |
+| ss_cold_high | 106.6 to 106.8 | 74.3 | 0.175 | 0.40 | 0 | 1.01 | 2.34 | 0 | 551 | 292 |
+| ss_hot_low | 86.7 to 87.0 | 60.0 | 0.190 | 2.15 | 0 | 1.77 | 4.03 | 0 | 443 | 228 |
+| ff_hot_low | 86.3 to 86.4 | 63.9 | 0.235 | 2.43 | 0 | 1.37 | 2.85 | 0 | 398 | 194 |
+| ss_cold_capbcs | 81.4 to 81.5 | 55.1 | 0.158 | 2.62 | 0 | 1.42 | 3.56 | 0 | 474 | 251 |
+| fs_cold_capbcs | 80.5 to 80.8 | 56.2 | 0.191 | 2.16 | 0 | 1.27 | 2.97 | 0 | 438 | 217 |
+| ff_hot_capwcs | 110.6 to 110.7 | 86.1 | 0.249 | 0.82 | 0 | 1.08 | 2.15 | 0 | 460 | 210 |
+| sf_hot_capwcs | 113.5 to 113.6 | 84.3 | 0.218 | 2.92 | 0 | 1.16 | 2.44 | 0 | 500 | 263 |
+
+Every crossing meets every limit. The wordline's distance from VDD with TM_NOASSIST set is now at
+most 2.92 mV, and 2.43 mV at ff, 1.08 V, 85 C, where the extracted core alone gave 25.4 mV before
+the driver gained its hold device (doc/failures.md). The slowest access is 4.03 ns at ss, 1.08 V,
+85 C, against the 5 ns limit. The two alpha figures of each crossing are rows 0 and 1.
+
+## Extracted core, before the macro was drawn
 
 Run of `make crossings` on commit c1bd315, 2026-12-24. The core bench simulates the extracted core
 at reltol 3e-5, and the sa and snm benches their schematic cells. Each figure is the worst of its
