@@ -3,7 +3,7 @@
 
 namespace eval irdrop {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable limit_mv 10.0
+    variable target_mv 10.0
     variable numbers {drop_driver_mv drop_amplifier_mv drop_ring_mv}
     variable names {driver_node amplifier_node ring_node}
 }
@@ -83,9 +83,9 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     }
     foreach {part name node} {driver drop_driver_mv driver_node amplifier drop_amplifier_mv amplifier_node} {
         set drop [dict get $figures $name]
-        set verdict [expr {$drop <= $irdrop::limit_mv ? "within" : "over"}]
-        puts [format "irdrop: far %s %.2f mV at %s, %s the %.0f mV limit" $part $drop [dict get $figures $node] \
-            $verdict $irdrop::limit_mv]
+        set verdict [expr {$drop <= $irdrop::target_mv ? "within" : "over"}]
+        puts [format "irdrop: far %s %.2f mV at %s, %s the %.0f mV target" $part $drop [dict get $figures $node] \
+            $verdict $irdrop::target_mv]
     }
     puts [format "irdrop: %.2f mV of it along the ring's bottom side, at %s" [dict get $figures drop_ring_mv] \
         [dict get $figures ring_node]]

@@ -177,7 +177,7 @@ Review of the whole-macro and sleep-mode plan
        separate rails and wells, each joined to the VDD stripes only through via4 at its own
        Metal4 straps.
      - LVS of the drawn macro in signoff/macro.toml, where the three are VDD. An extraction of the
-       macro with those via4 joints left out (run once outside CI, with the layout of this commit)
+       macro with those via4 joints left out (run once outside CI, on the layout of commit e671616)
        found seven separate n-well nets: VDDA, VDDW, the VDDP of each of the three periphery
        blocks and the two latch rows' VDD. The planted fault vddw_straps_left_out leaves out
        VDDW's joints, and LVS fails.
