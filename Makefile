@@ -110,7 +110,7 @@ check: netlists
 # every configuration, side by side, since the macro's array runs set the wall time
 # OPEN and PASS pass, FAIL and ERROR stop.
 signoff: netlists layout
-	@echo "== pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+	@echo "== pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || echo "nothing pending"
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config started"; \
 	    signoff run $$config > build/signoff.$$(basename $$config .toml).log 2>&1 & \
