@@ -10,7 +10,8 @@ snap internal
 units microns
 
 namespace eval macro_layout {
-    # ring outside the blocks: VDD outer, VSS inner, Metal4 sides and Metal5 top and bottom
+    # rings outside the blocks: VDD outer on Metal4 and Metal5 all round, VSS inner with Metal4
+    # sides and Metal5 top and bottom
     variable margin 3.0
     variable ring_width 1.0
     variable vdd_ring 0.2
@@ -51,16 +52,6 @@ namespace eval macro_layout {
     variable size
 }
 
-# Return the centre of a placed block's label in macro coordinates
-proc macro_layout::at {cell name} {
-    variable origin
-    lassign [draw::bounds $cell] bx by
-    lassign [draw::label_box $cell $name] x1 y1 x2 y2
-    lassign $origin($cell) ox oy
-    load sram16x16 -silent
-    return [list [expr {$ox + ($x1 + $x2) / 2.0 - $bx}] [expr {$oy + ($y1 + $y2) / 2.0 - $by}]]
-}
-
 # Return a placed block's label box in macro coordinates
 proc macro_layout::box_of {cell name} {
     variable origin
@@ -69,6 +60,12 @@ proc macro_layout::box_of {cell name} {
     lassign $origin($cell) ox oy
     load sram16x16 -silent
     return [list [expr {$ox + $x1 - $bx}] [expr {$oy + $y1 - $by}] [expr {$ox + $x2 - $bx}] [expr {$oy + $y2 - $by}]]
+}
+
+# Return the centre of a placed block's label in macro coordinates
+proc macro_layout::at {cell name} {
+    lassign [box_of $cell $name] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
 # Return a box given from a child cell's lower left corner in its parent's coordinates, for
