@@ -25,92 +25,169 @@ tester can screen cells that pass only with assist.
                       sa[c] (StrongARM + SR latch) <------------+------+--> DOUT[c]
 ```
 
-Row 0's driver, its 16 bitcells and column 0's sense amplifier form the core. It is drawn in Magic
-and extracted, and every bench that holds it (array, power and core) simulates its extraction
-inside the otherwise schematic macro. No block is a feedback amplifier or self-biased (there is no
-bias generator, reference or op-amp), so no stability or start-up row applies.
+The whole macro is drawn in Magic, and every bench simulates drawn cells: the array, power,
+wordline and model benches the capacitance extraction of the whole macro, the snm bench the drawn
+bitcell under the drawn core's driver, and the sa bench the drawn amplifier. Row 0's driver, its
+16 bitcells and column 0's sense amplifier also form the core, which is judged on its own. No
+block is a feedback amplifier or self-biased (there is no bias generator, reference or op-amp), so
+no stability or start-up row applies.
 
 ## Results
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its figure, corner and
 source, with the pins, timing and plots. All of it comes from one CI run on a clean clone of
-commit 9597b06 (`bash .ci/run` with an empty HOME, started 2026-12-24 07:29 UTC). It took 3285 s
-on 8 cores and ended SIGNOFF PASS for signoff/sram16x16.toml and SIGNOFF OPEN for
-signoff/core.toml.
+commit 92b61c0 (`bash .ci/run` with an empty HOME, started 2026-12-24 20:34 UTC). It took 5401 s
+on 8 cores and ended SIGNOFF PASS for signoff/sram16x16.toml, signoff/core.toml and
+signoff/macro.toml.
 
-| part | rows | result |
-|---|---|---|
-| array on transistors, extracted core | pattern_tt, pattern, pattern_bits, access, bl_split, dout_hold | met at all five corners; access 3.03 ns at worst (ss_cold) |
-| wordline levels, extracted core | alpha, alpha_core, hold_dip, read_low, noassist, assist_data, noassist_data, sae_before_lopen | met at all five corners |
-| bitcell and sense amplifier, schematic | rsnm_low, rsnm_vdd, rsnm_gain, sa_offset, sa_sense | met |
-| power, extracted core | idd, standby | idd met (63.7 uA); standby 2.64 uA against 1 uA, a stretch row printed as unmet |
-| real-number model | model_access | 4.37 % at tt |
-| self-test controller | march_assist, march_noassist, bist_bench, bist_reset | 0 fails, 0 wrong verdicts, 0 unknown outputs |
-| stock flow of the controller | flow_period, flow_derate, flow slacks, flow_route | 50 ns, 5 %, slack at least 0.156 ns (hold, fast), 0 violations |
-| drawn core | DRC, LVS | no error; 173 devices and 40 ports match |
-| own rule rows | tie_distance, wide_metal_space | 0 in `make rules`; open in signoff as "tool:" rows |
+| part | rows | simulated | result |
+|---|---|---|---|
+| array | pattern_tt, pattern, pattern_bits, access, bl_split, dout_hold | the whole extracted macro | met at all five corners; access 3.58 ns at worst (ss_cold), split at least 695 mV |
+| wordline levels | alpha, hold_dip, read_low, noassist, assist_data, noassist_data, sae_before_lopen | the whole extracted macro, rows 0 (driver at the left) and 1 (at the right) | met at all five corners; alpha 82.9 to 112.0 mV, TM_NOASSIST at most 3.0 mV from VDD |
+| core alone | alpha_core | the drawn core with the periphery as schematic gates | 85.2 to 114.4 mV |
+| bitcell | rsnm_low, rsnm_vdd, rsnm_gain | the drawn bitcell (bitcell_probe) under the drawn core's driver, 100 samples | 431 mV, 175 mV and 1.95 at worst |
+| sense amplifier | sa_offset, sa_sense | the drawn amplifier, 100 samples for the offset | 5.38 mV sigma; no wrong decision |
+| power | idd, idd_macro, standby | the whole extracted macro | idd 88.0 uA; standby 2.87 uA against 1 uA, a stretch row printed as unmet |
+| real-number model | model_access | the model against a read of the whole extracted macro | 1.76 % at tt |
+| self-test controller | march_assist, march_noassist, bist_bench, bist_reset | the controller on the model | 0 fails, 0 wrong verdicts, 0 unknown outputs |
+| stock flow of the controller | flow_period, flow_derate, flow slacks, flow_route | the routed controller | 50 ns, 5 %, slack at least 0.156 ns (hold, fast), 0 violations |
+| drawn macro | DRC, LVS, LEF | the macro and every leaf that stands alone | no error; 3504 devices and 42 ports match; the LEF passes |
+| drawn core | DRC, LVS | the core | no error |
+| own rule rows | tie_distance, wide_metal_space | the flat core and macro | 0 and 0; farthest N+ area 17.5 um from a tie |
 
-The four planted faults were caught in that run:
+The "about" texts that signoff prints for the locked rows ("extracted core", "schematic") were
+written before the macro was drawn; the column "simulated" above says what each row ran on, and
+every transistor row prints as met rather than met on the schematic.
+
+The five planted faults were caught in that run:
 
 | fault | patch | caught by |
 |---|---|---|
-| sense-amplifier inputs crossed | tests/faults/sa_inputs_crossed.patch | sa_sense, 4 wrong decisions at every corner |
-| tie strip left out of row 0 | tests/faults/tie_strip_left_out.patch | the kit's DRC (LU.a), core configuration |
-| SAE driver's last stage inv_1 instead of inv_16 | tests/faults/sae_driver_undersized.patch | model_access, 15.85 % at tt |
+| sense-amplifier inputs crossed, in the schematic and the layout alike | tests/faults/sa_inputs_crossed.patch | sa_sense, 4 wrong decisions at every corner |
+| SAE driver's last stage inv_1 instead of inv_16, in the netlist and the periphery alike | tests/faults/sae_driver_undersized.patch | model_access, 15.64 % at tt |
 | first descending March C- element run ascending | tests/faults/march_down_order_lost.patch | bist_bench, 1755 wrong verdicts |
+| tie strip left out of row 0 | tests/faults/tie_strip_left_out.patch | the kit's DRC (LU.a), core configuration |
+| VDDW left out of the map that joins each domain to VDD | tests/faults/vddw_straps_left_out.patch | LVS of the macro configuration |
 
-The undersized SAE driver moves the model's CLK-to-SAE figure by 0.5 ns, and its slow edge also
-slows the amplifiers in the macro, which the sa bench does not see. The catch is narrow (15.85 %
-against 15 %), but the run is deterministic.
+The undersized SAE driver now moves the model's CLK-to-SAE figure too, since the model takes it
+from the drawn macro, so the model stays close to the macro, and the catch comes only from the slow
+edge slowing the macro's amplifiers, which the sa bench does not see. It is narrow (15.64 % against
+15 %), but the run is deterministic.
 
-signoff refuses the rules bench, because a command bench must read the extracted netlist and the
-rule script reads the drawn layout. Its two rows stand in signoff/pending with a reason starting
-"tool:", and `make rules`, which CI runs, holds both at zero. Nothing else is pending. The array
-runs, 46 to 49 min each with one ngspice thread, set CI's wall time and keep it from the 30 min
-aim.
+Nothing stands in signoff/pending. The standby stretch row is printed as unmet.
 
 ### Timing at tt
 
-Times are from CLK rising (or falling) through 50 % at the CLK pin, from the same run's core and
-sa benches. Every ordering that the macro needs holds at all five corners.
+Times are from CLK rising (or falling) through 50 % at the CLK pin, from the same run's wordline
+and sa benches. Every ordering that the macro needs holds at all five corners.
 
 | event | tt |
 |---|---|
-| WL at 50 % after CLK rises | 0.91 ns |
-| SAE at 50 % after CLK rises | 1.70 ns |
-| DOUT after SAE, rising and falling (sa bench) | 0.35 ns, 0.40 ns |
-| WL below 0.1 V after CLK falls | 0.88 ns |
-| WDEN low after CLK falls | 1.09 ns |
-| LOPEN high (latches reopen) after CLK falls | 1.43 ns |
-| SAE low before LOPEN high | 1.12 ns |
+| WL at 50 % after CLK rises | 1.23 ns |
+| SAE at 50 % after CLK rises | 2.03 ns |
+| DOUT after SAE, rising and falling (sa bench) | 0.47 ns, 0.51 ns |
+| DOUT after CLK rises (array bench) | 2.59 ns |
+| SAE low before LOPEN high after CLK falls | 1.18 ns |
+
+The drawn periphery first made every access about 1.2 ns slower than the schematic's, because the
+delay chain's wire loads set its stage delay; doc/failures.md gives the fix.
 
 ### Crossings and tolerance
 
-The short benches also pass at seven crossings of process, supply, temperature and boost
-capacitor outside the five corners (doc/crossings.md, `make crossings` on commit c1bd315). The
-closest figure there is the wordline's distance from VDD with TM_NOASSIST set, 25.4 mV against
-30 mV at ff, 1.08 V and 85 C.
+The wordline (whole macro), sa and snm benches also pass at seven crossings of process, supply,
+temperature and boost capacitor outside the five corners (doc/crossings.md, `make crossings` on
+the tree of commit b51be20). The wordline's distance from VDD with TM_NOASSIST set is at most
+2.92 mV there, and 2.43 mV at ff, 1.08 V, 85 C, where the extracted core alone gave 25.4 mV before
+the driver gained its hold device. The slowest access there is 4.03 ns, at ss, 1.08 V, 85 C.
 
-The core bench runs at reltol 3e-5 because the hold dip was not settled at 1e-4. `make tolerance`
-on the tree of commit a20339b reran it at 1e-5 at tt, and alpha moved 0.00 %, the dip 1.10 % and the access
-time 0.08 %.
+The core-only bench runs at reltol 3e-5 because the hold dip was not settled at 1e-4. `make
+tolerance` on the tree of commit a20339b reran it at 1e-5 at tt, and alpha moved 0.00 %, the dip
+1.10 % and the access time 0.08 %. The whole-macro benches keep the shared 1e-4.
+
+### IR drop and CI time
+
+IR drop is measured outside CI by `make irdrop` (doc/irdrop.md): 10.1 mV at the far driver and
+18.6 mV at the far amplifier in a read at tt on commit e671616, against the plan's 10 mV target, down from
+37.3 and 58.1 mV before the supply network was reworked.
+
+| CI run | commit | wall time on 8 cores | array bench a corner |
+|---|---|---|---|
+| schematic macro with the extracted core | 9597b06 | 3285 s | 46 to 49 min |
+| whole extracted macro | 92b61c0 | 5401 s | 69 to 72 min |
+
+The array benches set CI's wall time: one whole-macro simulation of 65 cycles at each of the five
+corners, side by side with one ngspice thread each. The extracted macro has 4172 devices (each
+finger of a drawn device is one) and 14,100 capacitors, against about 3,300 devices before. The
+faults, which rerun the model and bist benches and the sa bench at five corners, run after the
+specification's rows and took 17 min. The array bench's time limit is 120 min, about 1.7 times
+its run.
+
+## Layout of the macro
+
+`make layout` draws the core and then the whole macro in Magic into build/layout/: the databases,
+a GDS of each, a flat CIF of each for the own rule script, and the macro's LEF abstract
+(build/layout/sram16x16.lef, from Magic's `lef write -hide -pinonly`). layout/macro.tcl sources one
+script for each leaf and block and joins four blocks with hand-placed wires. The blocks are:
+
+| block | script | contents |
+|---|---|---|
+| array16 | layout/array16.tcl | 16 rows mirrored in pairs; even rows' drivers at the left, odd rows' at the right, each with its nand3_1 and inv_8 beside it; bus channels on Metal4 outside the gates; a cross channel of Metal3 tracks under the array |
+| columns | layout/columns.tcl | precharge, write driver and data latch of every column at the 3.60 um pitch, and the even columns' amplifiers under them |
+| sa_top | layout/sa_top.tcl | the odd columns' amplifiers above the array, turned 180 degrees |
+| periphery | layout/periphery.tcl | ctrl, the address complements and predecoders, and the latches of CE, WE and the address, in the lower left corner |
+
+The leaves are drawn once each: the bitcell and its row, the driver and the amplifier (the core's),
+precharge, wrdrv and in_latch at the column pitch, and the gates inv_1, inv_4, inv_8, inv_16,
+nand2_1, nand2_4, nand3_1, nor2_1 and dly_1 (layout/gates.tcl), 6.40 um high with the driver's
+rails. layout/draw.tcl holds the drawing primitives that the new scripts share.
+
+![drawn macro](doc/macro_layout.png)
+
+| part | budget | drawn |
+|---|---|---|
+| array | 16 × 3.20 um high, 59.40 um wide | 51.20 um by 59.40 um; the tie strips line up in three columns |
+| drivers | each side at most 60 um wide with its gates | left 58.95 um, right 57.05 um (bus, nand3_1 2.50 um, inv_8 3.05 um, mlwd 43.00 um, 1.50 um to the row) |
+| columns | at the column pitch, amplifiers 7.20 um wide | precharge 3.60 × 3.20 um, wrdrv 3.60 × 5.75 um, in_latch 3.60 × 9.30 um; the columns block 66.4 × 55.3 um |
+| ctrl, predecoders, address latches | reported | the periphery block, 33.80 × 28.50 um |
+| wires | control lines on Metal3 and Metal4, VDD and VSS straps on Metal4 and Metal5 | as planned; IR drop in doc/irdrop.md |
+| pins | on metal at the edge | 42 pins: CLK, CE, WE, A0 to A3 and TM_NOASSIST on Metal3 at the left; DIN on Metal4 and the even DOUTs on Metal2 at the bottom; the odd DOUTs on Metal2 at the top; VDD and VSS on the ring's bottom Metal5 side |
+| area | about 0.02 mm² expected | 181.20 by 157.16 um, 28477 um² (sram16x16.area_um2) |
+
+The driver and row gap is 1.50 um rather than about 1 um, so that the driver's n-well (VDDW) keeps
+the kit's 1.80 um from the row's (VDDA). Each corner that the blocks leave beside the array is
+empty but for the periphery's, so the area is about 40 % over the first estimate.
+
+Supplies. The array's VDD (VDDA: the rows' VDD rails, their n-wells and well ties), the wordline
+side (VDDW: drivers and row gates) and the rest of the periphery but the input latches (VDDP) are
+drawn apart, each with its own rails and n-wells, and each joins the VDD stripes only through via4
+at its own Metal4 straps (join_straps in layout/macro.tcl). The 22 input latches sit on plain VDD.
+All of them are one net VDD in the schematic and LVS. An extraction of the macro with those joints
+left out gave seven separate n-well nets, one for each domain of each block, so no domain touches
+another inside a block (doc/design_review.rst, MR-1). The cells' ground stays on VSS with the
+substrate ties. A VDD ring drawn on Metal4 and Metal5 together and a VSS ring with Metal4 sides and
+Metal5 top and bottom run
+around the blocks, with Metal5 stripes across the macro at the drivers' shared rails (clear of
+every boost capacitor) and over the periphery.
+
+Every net that a bench probes is labelled in the top cell: rows 0 and 1's WL, CUTOFF, SHAPE and
+BST, the Q and QB of the first cell of rows 0 and 1, SAE, PCH_B, WDEN, LOPEN, every bitline and
+every DOUT.
 
 ## Layout of the core
 
-`make layout` runs layout/core.tcl in Magic, which sources one script for each block
-(layout/bitcell.tcl, mlwd.tcl and sa.tcl) and joins them with hand-placed wires. It writes the
-database, a GDS and a flat CIF to build/layout/. Every port is labelled on metal in the top cell,
-and the probed nets (CUTOFF, SHAPE, BST, and Q and QB of each cell) are labelled in their blocks.
+layout/core.tcl draws the core from the same leaf scripts: row 0's driver and cells and column 0's
+amplifier, joined by hand-placed wires. Every port is labelled on metal in the top cell, and the
+probed nets (CUTOFF, SHAPE, BST, and Q and QB of each cell) are labelled in their blocks.
 
 ![drawn core](doc/core_layout.png)
 
 | part | budget | drawn |
 |---|---|---|
 | bitcell | at most 12 um², point-symmetric, logic rules | 3.60 um by 3.20 um, 11.52 um² |
-| row | every N+ area within 20 um of a substrate tie (LU.b) | tie strips 0.60 um wide at both ends and between columns 7 and 8; farthest N+ 17.5 um from a tie |
-| mlwd | at most two row pitches high (6.40 um) and 60 um wide | 34.10 um by 6.40 um |
+| row | every N+ area within 20 um of a substrate tie (LU.b) | tie strips 0.60 um wide at both ends and between columns 7 and 8; farthest N+ 17.5 um from a tie, in the core and in the macro |
+| mlwd | at most two row pitches high (6.40 um) and 60 um wide | 43.00 um by 6.40 um |
 | sa | at most two column pitches wide (7.20 um) | 7.20 um by 36.0 um |
-| core | reported | 4073 um² bounding box (core.area_um2) |
+| core | reported | 4457 um² bounding box (core.area_um2) |
 
 The bitcell is point-symmetric about its centre, because a cell mirrored about its vertical axis
 would short Q to QB. Odd columns are flipped, and every cell has the same neighbours but at the tie
@@ -119,21 +196,27 @@ ABBA row with a dummy finger at each end. The NMOS latch pair shares no net, so 
 is an island of its own, in ABBA order with dummy islands. Dummies sit on the net beside them so
 that LVS drops them, and the other side of the amplifier carries copies of their load.
 
-Cb is 1.6 um square (4.1 fF), drawn from its layers because Magic's cap_cmim generator will not draw
-under 2 um. The drawn wordline carries about 23 fF of wiring, so Cb grew from the 1.2 um square of
-the schematic-only design (doc/failures.md).
+The driver grew from 34.10 to 43.00 um for the hold device that keeps the wordline at VDD with
+TM_NOASSIST set, and Cb from 1.6 to 1.85 um square (5.4 fF) to keep the boost with that device's
+load (doc/failures.md). Cb is drawn from its layers, because Magic's cap_cmim generator will not
+draw under 2 um.
+
+The bitcell has no ties of its own, so it cannot be extracted alone. The snm bench therefore takes
+its butterflies from bitcell_probe (layout/bitcell_probe.tcl): the drawn bitcell beside its row's
+own tie strip, with Q and QB brought out as ports, which is column 0 of the row.
 
 ## Use
 
 | command | what it does |
 |---|---|
 | `make` | netlists the cells and levels, then runs the array bench at typical and prints its figures |
-| `make layout` | draws the core in Magic into build/layout/ |
-| `make rules` | measures LU.b and the wide-metal spacing on the drawn core with layout/rules.tcl |
-| `make test` | what CI runs: generated files against their scripts, the project's own tests, `make rules`, then `signoff run` on every configuration in signoff/, side by side |
-| `make crossings` | the core, sa and snm benches at the seven crossings of signoff/runs/crossings.toml |
-| `make tolerance` | the core bench at tt at its own reltol and at 1e-5, with the change of alpha, dip and access time |
-| `make doc/core_layout.png` | the picture of the drawn core, with KLayout |
+| `make layout` | draws the core and the macro in Magic into build/layout/, with the macro's LEF |
+| `make rules` | times layout/rules.tcl (LU.b and the wide-metal spacing) on the flat core and macro |
+| `make test` | what CI runs: generated files against their scripts, the project's own tests, then `signoff run` on every configuration in signoff/, side by side |
+| `make crossings` | the wordline (whole macro), sa and snm benches at the seven crossings of signoff/runs/crossings.toml |
+| `make tolerance` | the core-only bench at tt at its own reltol and at 1e-5, with the change of alpha, dip and access time |
+| `make irdrop` | the IR drop at the far driver and amplifier on a resistance extraction, one read at tt (about 10 min) |
+| `make doc/core_layout.png`, `make doc/macro_layout.png` | the pictures of the drawn core and macro, with KLayout |
 | `make sa_pair` | the amplifier's offset with mismatch on its input pair alone |
 | `make plots` | the datasheet's plots from a whole sign-off run (RUN=build/signoff/sram16x16) |
 | `tclsh flow/run.tcl` | the stock flow of the controller into build/flow/, with its slacks and route violations |
@@ -148,21 +231,22 @@ SIGNOFF OPEN means that everything that failed stands in signoff/pending, with i
 
 The pins, their timing and the self-test controller's ports are in the datasheet. The input
 latches are transparent only while CLK is low and precharge is on, so you may change the inputs
-0.3 ns after the rising edge. Buses are written as separate pins (A0, DIN0, ...) in SPICE, because
-ngspice node names do not take brackets, and as vectors in the model and the controller.
+0.3 ns after the rising edge. Buses are written as separate pins (A0, DIN0, ...) in SPICE and the
+LEF, because ngspice node names do not take brackets, and as vectors in the model and the
+controller.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | cells/ | xschem leaf cells, each size with its reason beside the device |
-| netlist/ | SPICE levels: ctrl (hand-written); row, core, dec4to16 and the macro, typed out by netlist/levels.tcl |
-| layout/ | Magic scripts of the core and its blocks, the own rule script and the picture script |
-| benches/ | ngspice benches array, power, core, snm and sa (the array deck is typed out by benches/array_gen.tcl), and the command benches model, bist and reset |
+| netlist/ | SPICE levels: ctrl (hand-written); row, core, dec4to16, bitcell_probe, the macro's blocks (array16, columns, sa_top, periphery) and the macro, typed out by netlist/levels.tcl |
+| layout/ | Magic scripts of every leaf and block, of the core and of the macro, the shared drawing primitives, the own rule script, the IR-drop extraction and the picture script |
+| benches/ | ngspice benches array, power, wordline (the whole macro's wordlines), core (the core alone), snm, sa and irdrop (the array deck is typed out by benches/array_gen.tcl), and the command benches model, bist and reset |
 | model/ | the real-number SystemVerilog model of the macro |
 | rtl/ | the March C- self-test controller |
 | tb/ | Icarus testbenches: March C- on the model, the reset test, the model's short read |
 | flow/ | the stock ORFS flow of the controller and its timing at the slow and fast corners |
-| signoff/ | the limits copies, the macro's and the core's configurations, their shared parts, the crossing configuration and the pending list |
+| signoff/ | the limits copies; the configurations of the macro's rows, of the core and of the drawn macro; their shared parts, the crossing configuration and the pending list |
 | tests/ | tests of the project's own measurement code (runner tests/run.tcl), their cases, and the planted faults |
-| doc/ | datasheet and its plots (made by doc/plots.tcl), design review table, design failures, crossing runs and the layout picture |
+| doc/ | datasheet and its plots (made by doc/plots.tcl), design review table, design failures, crossing runs, IR drop and the layout pictures |

@@ -12,11 +12,12 @@ The macro comes with a March C- self-test controller in SystemVerilog (rtl/march
 real-number SystemVerilog model (model/sram16x16.sv) that stands for the macro in logic
 simulation.
 
-Every figure below comes from one CI run on a clean clone of commit 9597b06 (`bash .ci/run` with
-an empty HOME, started 2026-12-24 07:29 UTC, 3285 s), unless a row says otherwise. That run ended
-SIGNOFF PASS for signoff/sram16x16.toml and SIGNOFF OPEN for signoff/core.toml. "Extracted core"
-means that row 0's wordline driver and bitcells and column 0's sense amplifier were simulated from
-their drawn and extracted layout, inside a macro that is otherwise simulated from its schematic.
+Every figure below comes from one CI run on a clean clone of commit 92b61c0 (`bash .ci/run` with
+an empty HOME, started 2026-12-24 20:34 UTC), unless a row says otherwise. That run ended SIGNOFF
+PASS for signoff/sram16x16.toml, signoff/core.toml and signoff/macro.toml. The whole macro is drawn
+and extracted: "extracted macro" means that the bench simulated the capacitance extraction of the
+whole drawn macro, and "drawn amplifier" and "drawn bitcell" that it simulated those cells' own
+extractions. Only the core-only figure named so in the wordline table simulates schematic gates.
 
 ## Operating conditions
 
@@ -61,47 +62,53 @@ by a tester for a whole test, and must be static while the macro is accessed.
 
 | timing at tt | figure | source |
 |---|---|---|
-| CLK rise to WL at 50 % | 0.91 ns | core bench, extracted core |
-| CLK rise to SAE at 50 % | 1.70 ns | core bench, extracted core |
-| SAE to DOUT, rising and falling, sg13g2_buf_1 and 10 fF | 0.35 and 0.40 ns | sa bench, schematic |
-| CLK rise to DOUT (t_access) | 2.19 ns | array bench, extracted core |
-| CLK fall to WL below 0.1 V | 0.88 ns | core bench, extracted core |
-| CLK fall to LOPEN high (latches open) | 1.43 ns | core bench, extracted core |
+| CLK rise to WL at 50 % | 1.23 ns | wordline bench, extracted macro |
+| CLK rise to SAE at 50 % | 2.03 ns | wordline bench, extracted macro |
+| SAE to DOUT, rising and falling, sg13g2_buf_1 and 10 fF | 0.47 and 0.51 ns | sa bench, drawn amplifier |
+| CLK rise to DOUT (t_access) | 2.59 ns | array bench, extracted macro |
+| SAE low before LOPEN high after CLK falls | 1.18 ns | wordline bench, extracted macro |
 
-t_access is at most 3.03 ns over the five corners (at ss_cold), against the
+t_access is at most 3.58 ns over the five corners (at ss_cold), against the
 specification's 5 ns.
 
 ![access time at the five corners](access.png)
 
 ## Wordline levels
 
-The plot shows row 0's wordline in three cycles of the core bench at three corners: an assisted
+The plot shows row 0's wordline in three cycles of the wordline bench at three corners: an assisted
 write (boost, then the dip at CLK fall), an assisted read (peak, lowered level, dip) and a read
-with TM_NOASSIST set (plain VDD, no dip).
+with TM_NOASSIST set (plain VDD, no dip). The bench measures row 0, whose driver is at the left
+edge of the array, and row 1, whose driver is at the right, and each figure below is the worse of
+the two.
 
 ![wordline shapes](wordline.png)
 
 | level | limit | figure | worst at | source |
 |---|---|---|---|---|
-| alpha, write boost above VDD | 50 to 150 mV | 89.1 to 121.0 mV | sf_cold, fs_hot | core bench, extracted core |
-| dip below ground at the end of an access | 20 to 200 mV | 55.3 to 81.2 mV | ss_cold, fs_hot | core bench, extracted core |
-| V_low/VDD, the lowered read level | at most 0.5 | 0.158 to 0.248 | ff_hot | core bench, extracted core |
-| WL distance from VDD with TM_NOASSIST | at most 30 mV | 19.2 mV | sf_cold | core bench, extracted core |
+| alpha, write boost above VDD | 50 to 150 mV | 82.9 to 112.0 mV | sf_cold, fs_hot | wordline bench, extracted macro |
+| dip below ground at the end of an access | 20 to 200 mV | 56.4 to 83.2 mV | sf_cold, fs_hot | wordline bench, extracted macro |
+| V_low/VDD, the lowered read level | at most 0.5 | 0.158 to 0.249 | ff_hot | wordline bench, extracted macro |
+| WL distance from VDD with TM_NOASSIST | at most 30 mV | 3.0 mV | fs_hot | wordline bench, extracted macro |
+
+With TM_NOASSIST set, each driver holds its wordline at VDD through a PMOS from VDD of its own,
+beside TG1, while WLIN is high. It keeps the amplifiers' kickback on the bitlines from pulling the
+wordline down when SAE rises. The core alone (row 0 with the periphery as schematic gates) gives
+alpha 85.2 to 114.4 mV in signoff/core.toml.
 
 ## Read stability
 
 The bitcell is a 6T cell on logic rules (pull-down 0.50/0.13, access 0.30/0.13, pull-up
-0.15/0.13). Its read static noise margin is measured on the butterfly of one cell's two halves,
-with the loop broken and the access transistors' gates at the V_low that row 0's driver gives,
-and at VDD.
+0.15/0.13). Its read static noise margin is measured on the butterfly of two drawn cells with their
+storage nodes brought out (bitcell_probe), one giving each half's curve, with the access
+transistors' gates at the V_low that the drawn core's driver gives, and at VDD.
 
 ![read butterflies](butterfly.png)
 
 | figure | limit | value | worst at | source |
 |---|---|---|---|---|
-| read SNM at V_low, mean - 3 sigma of 100 samples | at least 100 mV | 428 mV | ff_hot | snm bench, schematic |
-| read SNM at VDD, mean - 3 sigma of 100 samples | above 0 mV | 169 mV | fs_hot | snm bench, schematic |
-| SNM at V_low over SNM at VDD (stretch) | at least 1.5 | 1.95 | tt | snm bench, schematic |
+| read SNM at V_low, mean - 3 sigma of 100 samples | at least 100 mV | 431 mV | ff_hot | snm bench, drawn bitcell |
+| read SNM at VDD, mean - 3 sigma of 100 samples | above 0 mV | 175 mV | fs_hot | snm bench, drawn bitcell |
+| SNM at V_low over SNM at VDD (stretch) | at least 1.5 | 1.95 | tt | snm bench, drawn bitcell |
 
 ## Sense amplifier
 
@@ -112,34 +119,37 @@ Each column has a StrongARM latch with an SR latch on its output. Its input-refe
 
 | figure | limit | value | source |
 |---|---|---|---|
-| offset sigma, 100 samples at tt | at most 10 mV | 7.53 mV | sa bench, schematic |
-| wrong decisions at ±80 and ±150 mV | 0 | 0 at every corner | sa bench, schematic |
-| least bitline split when SAE rises | at least 80 mV | 1083 mV (ss_cold) | array bench, extracted core |
+| offset sigma, 100 samples at tt | at most 10 mV | 5.38 mV | sa bench, drawn amplifier |
+| wrong decisions at ±80 and ±150 mV | 0 | 0 at every corner | sa bench, drawn amplifier |
+| least bitline split when SAE rises | at least 80 mV | 695 mV (ss_cold) | array bench, extracted macro |
 
 Bitline kickback: when SAE rises, the latch's internal nodes pull charge from the bitlines through
 the input pair's gate capacitance. In the sa bench, with each line fed through 10 kOhm and loaded
-with 20 fF, the common level of the pair drops by 253 mV and the split shrinks by
-56 mV while SAE is high (tt). The bench's decisions at 80 mV include this loss. In the
-macro the cells have split the lines by far more than that when SAE rises (bl_split above), and
-the lines recover in the precharge phase.
+with 20 fF, the common level of the pair drops by 168 mV and the split shrinks by
+44 mV while SAE is high (tt, drawn amplifier). The bench's decisions at 80 mV include this loss. In
+the macro the cells have split the lines by far more than that when SAE rises (bl_split above), and
+the lines recover in the precharge phase. The same kickback couples into the accessed wordline,
+which the driver's hold device holds with TM_NOASSIST set (Wordline levels).
 
 ## Array function and power
 
 | figure | limit | value | worst at | source |
 |---|---|---|---|---|
-| read errors, checkerboard and inverse on all 256 bits | 0 | 0 | all five corners | array bench, extracted core |
-| bits compared in one run | at least 512 | 512 | all five corners | array bench, extracted core |
-| DOUT bits lost through writes and a CE-low cycle | 0 | 0 | all five corners | array bench, extracted core |
-| row 0 cells wrong after assisted writes and reads | 0 | 0 | all five corners | core bench, extracted core |
-| row 0 cells wrong after TM_NOASSIST writes and reads | 0 | 0 | all five corners | core bench, extracted core |
-| SAE low before the latches reopen | above 0 ns | 1.00 ns | ff_hot | core bench, extracted core |
-| average supply current, writes and reads alternating at 20 MHz | at most 150 uA | 63.7 uA | tt | power bench, extracted core |
-| standby current, clock stopped (stretch) | at most 1 uA | 2.64 uA | ff_hot | power bench, extracted core |
+| read errors, checkerboard and inverse on all 256 bits | 0 | 0 | all five corners | array bench, extracted macro |
+| bits compared in one run | at least 512 | 512 | all five corners | array bench, extracted macro |
+| DOUT bits lost through writes and a CE-low cycle | 0 | 0 | all five corners | array bench, extracted macro |
+| rows 0 and 1 cells wrong after assisted writes and reads | 0 | 0 | all five corners | wordline bench, extracted macro |
+| rows 0 and 1 cells wrong after TM_NOASSIST writes and reads | 0 | 0 | all five corners | wordline bench, extracted macro |
+| SAE low before the latches reopen | above 0 ns | 1.08 ns | ff_hot | wordline bench, extracted macro |
+| average supply current, writes and reads alternating at 20 MHz | at most 150 uA | 88.0 uA | tt | power bench, extracted macro |
+| standby current, clock stopped (stretch) | at most 1 uA | 2.87 uA | ff_hot | power bench, extracted macro |
 
 The standby row is a stretch row and is not met. At ff_hot and 85 C the subthreshold current of
 256 sg13_lv cells alone is a few microamps, so the row cannot be met without a retention mode that
-lowers the array supply or biases the cells, which this macro does not have. The figure is printed
-in every run.
+lowers the array supply or biases the cells, which this macro does not have yet. The figure is
+printed in every run. It grew from 2.64 uA (schematic periphery) to 2.87 uA, mostly by the
+TM_NOASSIST hold devices, which see VDD across them while the wordlines are low (about 14 nA a row).
+The average current grew from 63.7 uA to 88.0 uA with the drawn periphery's wiring.
 
 ## Self-test controller
 
@@ -169,7 +179,7 @@ with mode 0 and fails with mode 1 has a cell that writes only with the boost.
 | wrong verdicts of the self-checking bench | 0 | 0 | bist bench, on the model at tt |
 | unknown outputs from reset on | 0 | 0 | reset test, Icarus |
 
-The bist bench repeats the core and sa simulations at tt and places its weak cells from that run's
+The bist bench repeats the wordline (whole extracted macro) and sa simulations at tt and places its weak cells from that run's
 alpha and read peak. It checks that a cell whose write trip level lies at VDD + alpha/2 is flagged
 with TM_NOASSIST set and passed with assist, that a cell disturbed below the read peak is flagged
 in both modes, and that stuck-at and coupling faults planted in the model's array are caught. A
@@ -190,18 +200,19 @@ own LVS step fails as installed and is not run.
 ## Real-number model
 
 model/sram16x16.sv has the macro's pins (VDD and VSS as real inputs) and these parameters, which
-the model bench and the bist bench take from the block benches at their corner:
+the model bench and the bist bench take from the wordline bench (on the whole extracted macro,
+whose drawn periphery sets the timing) and the sa bench at their corner:
 
 | parameter | meaning | tt value |
 |---|---|---|
-| T_SAE_NS | CLK rise to SAE | 1.703 |
-| T_SENSE_RISE_NS, T_SENSE_FALL_NS | SAE to DOUT at zero load | 0.332, 0.380 |
-| R_OUT_RISE_KOHM, R_OUT_FALL_KOHM | DOUT drive, from two loads | 1.61, 1.95 |
+| T_SAE_NS | CLK rise to SAE | 2.033 |
+| T_SENSE_RISE_NS, T_SENSE_FALL_NS | SAE to DOUT at zero load | 0.446, 0.491 |
+| R_OUT_RISE_KOHM, R_OUT_FALL_KOHM | DOUT drive, from two loads | 1.60, 1.93 |
 | C_LOAD_FF | DOUT load of the instance | 12.3 (10 fF and one sg13g2_buf_1 input) |
-| ALPHA_MV | write boost above VDD | 104.8 |
-| READ_PEAK_RATIO, READ_LOW_RATIO | read peak and lowered level over VDD | 1.012, 0.204 |
-| DIP_MV | dip below ground | 68.3 |
-| T_WL_NS | CLK rise to WL | 0.912 |
+| ALPHA_MV | write boost above VDD, the smaller of rows 0 and 1 | 97.5 |
+| READ_PEAK_RATIO, READ_LOW_RATIO | read peak and lowered level over VDD | 0.997, 0.204 |
+| DIP_MV | dip below ground | 69.9 |
+| T_WL_NS | CLK rise to WL | 1.232 |
 
 Its access time is t_access = T_SAE + T_SENSE + R_OUT · C_LOAD, for each direction of each DOUT
 bit. Each cell has a write trip level and a read disturb level (trip_v and disturb_v, in volts,
@@ -213,23 +224,43 @@ model compares the higher of the two. Healthy cells trip at 0.6 V and have a dis
 
 | figure | limit | value | source |
 |---|---|---|---|
-| model access time against a short read of the transistor macro | at most 15 % | 4.37 % | model bench at tt |
+| model access time against a short read of the transistor macro | at most 15 % | 1.76 % | model bench at tt |
 
-In that run the model gave 2.055 and 2.108 ns rising and falling, and the transistor macro (extracted
-core) 2.149 and 2.190 ns.
+In that run the model gave 2.499 and 2.548 ns rising and falling, and the extracted macro 2.541 and
+2.594 ns.
 
 ## Layout
 
-Row 0's driver and bitcells and column 0's sense amplifier are drawn in Magic and extracted. The
-bitcell is 3.60 um by 3.20 um (11.52 um²) and point-symmetric, and the core's bounding box is
-4073 um². It has no DRC error in the kit's rule deck and matches its schematic in LVS with 173
-devices and 40 ports.
+The whole macro is drawn in Magic and is 181.20 um by 157.16 um (28477 um²). The 16 rows of 16
+bitcells sit in the middle, each row's driver at its left (even rows) or right (odd rows) end with
+its last decode gates beside it, the column periphery and the even columns' amplifiers below, the
+odd columns' amplifiers above, and the control block in the lower left corner. The macro has no
+DRC error in the kit's deck and matches its schematic in LVS with 3504 devices and 42 ports, and
+so does every leaf that can stand alone. Its LEF abstract (build/layout/sram16x16.lef) passes
+signoff's LEF check: the pins on their metal at the edge, every other shape under an obstruction.
+
+![drawn macro](macro_layout.png)
+
+| pin | layer | edge |
+|---|---|---|
+| CLK, CE, WE, A0 to A3, TM_NOASSIST | Metal3 | left |
+| DIN0 to DIN15 | Metal4 | bottom |
+| DOUT0, 2, .. 14 | Metal2 | bottom |
+| DOUT1, 3, .. 15 | Metal2 | top |
+| VDD, VSS | Metal5 | the bottom sides of the supply rings |
+
+The array's VDD (VDDA), the wordline drivers' (VDDW) and the rest of the periphery's but the input
+latches (VDDP) are separate rails and wells, each joined to VDD at straps of its own, for a
+later retention mode. The IR drop in a read at tt is 10.1 mV at the far driver and 18.6 mV at the
+far amplifier, on a resistance extraction (doc/irdrop.md); CI's benches run from an ideal supply.
+
+The core (row 0's driver and bitcells and column 0's amplifier) is also drawn on its own and judged
+in signoff/core.toml. The bitcell is 3.60 um by 3.20 um (11.52 um²) and point-symmetric.
 
 ![drawn core](core_layout.png)
 
 ## Open items
 
-The standby stretch row is printed as unmet. The own rule rows tie_distance and wide_metal_space
-stand in signoff/pending with a reason that starts with "tool:", because signoff accepts no bench
-that reads only the drawn layout. `make rules`, which CI runs, holds both at zero (the farthest
-N+ area is 17.5 um from a substrate tie).
+The standby stretch row is printed as unmet (2.87 uA against 1 uA at ff_hot). Nothing else is
+open. The own rule rows tie_distance and wide_metal_space run on the flat core and macro in
+signoff/sram16x16.toml and are met (the farthest N+ area is 17.5 um from a substrate tie).

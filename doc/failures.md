@@ -149,3 +149,13 @@ The columns block, the array block and the odd amplifiers were first stacked edg
 end straps (the columns' VDD and VSS, the array's outer VDDA) then met corner to corner 0.20 um
 apart, under the 0.21 um Metal4 spacing. The blocks now sit 0.3 um apart and the bitlines cross the
 gap on Metal2.
+
+## Supply drop through single vias
+
+The first resistance extraction of the drawn macro (`make irdrop`) gave 37.3 mV of drop at the far
+wordline driver and 58.1 mV at the far amplifier in a read at tt, against the plan's 10 mV. Every
+joint from a strap to a rail was a single via stack (27 ohm from each VDDW strap to a driver's
+rail), and a 1 um ring carried the whole current from a 2 um pin. Via arrays at every joint, five
+joints along each driver's rail, a VDD ring on two metals with drops to the lowest stripe and one
+riser per amplifier brought it to 10.1 mV and 18.6 mV. The rest is spread over the ring and the top
+stripe (doc/irdrop.md), and the far amplifier stays over the target.
