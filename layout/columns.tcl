@@ -59,39 +59,6 @@ proc columns_layout::middle {bounds axis} {
     return [expr {($y1 + $y2) / 2.0}]
 }
 
-# Join a rail of net to the straps of that net at both ends
-# The via arrays move inward at the block's edges, so that their pads stay inside the block.
-proc columns_layout::tap {net y bottom top} {
-    variable straps
-    set y [expr {min(max($y, $bottom + 0.4), $top - 0.4)}]
-    foreach {name x1 x2} $straps {
-        if {$name ne $net} continue
-        foreach layer {metal1 metal2 metal3} {
-            draw::rect $layer $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
-        }
-        set x [expr {($x1 + $x2) / 2.0}]
-        foreach dx {-0.21 0.21} {
-            foreach dy {-0.21 0.21} {
-                draw::stack [expr {$x + $dx}] [expr {$y + $dy}] 1 4
-            }
-        }
-    }
-}
-
-# Join a Metal5 band to the straps of its net
-proc columns_layout::tap_band {net y} {
-    variable straps
-    foreach {name x1 x2} $straps {
-        if {$name ne $net} continue
-        set x [expr {($x1 + $x2) / 2.0}]
-        foreach dx {-0.22 0.22} {
-            foreach dy {-0.3 0.3} {
-                draw::via4 [expr {$x + $dx}] [expr {$y + $dy}]
-            }
-        }
-    }
-}
-
 proc columns_layout::draw {} {
     variable left
     variable right
@@ -176,7 +143,7 @@ proc columns_layout::draw {} {
         VSS [expr {$latch_y + $latch_vss_low}] [expr {$driver_y + $driver_vss_high}] \
         VDDP [expr {$driver_y + $driver_vdd_low}] [expr {$precharge_y + $precharge_vdd_high}]] {
         draw::rect metal1 $rail_left $y1 $right $y2
-        tap $net [expr {($y1 + $y2) / 2.0}] 0 $top
+        draw::strap_tap $straps $net [expr {($y1 + $y2) / 2.0}] 0 $top
     }
 
     # run the control lines from the left edge across all columns
@@ -200,8 +167,8 @@ proc columns_layout::draw {} {
     set vdd_y [expr {($sa_vdd_low + $sa_vdd_high) / 2.0}]
     draw::rect metal5 $rail_left [expr {$vdd_y - $band}] $right [expr {$vdd_y + $band}]
     draw::rect metal5 $rail_left [expr {$sa_ground_tap - $band}] $right [expr {$sa_ground_tap + $band}]
-    tap_band VDDP $vdd_y
-    tap_band VSS $sa_ground_tap
+    draw::strap_band $straps VDDP $vdd_y
+    draw::strap_band $straps VSS $sa_ground_tap
     for {set column 0} {$column < 16} {incr column 2} {
         set sa_x [expr {[column_x $column] + $amplifier_offset}]
         set x [expr {$sa_x + $sa_supply}]
@@ -227,20 +194,7 @@ proc columns_layout::draw {} {
         set x1 [expr {$x - $riser_width / 2.0}]
         set x2 [expr {$x + $riser_width / 2.0}]
         draw::rect metal4 $x1 0 $x2 [expr {$vdd_y + $band}]
-        foreach dx {-0.21 0.21} {
-            foreach dy {-0.63 -0.21 0.21 0.63} {
-                draw::via4 [expr {$x + $dx}] [expr {$vdd_y + $dy}]
-            }
-        }
-        foreach layer {metal2 metal3 metal4} {
-            draw::rect $layer [expr {$x - 0.52}] [expr {$vdd_y - 0.57}] [expr {$x + 0.52}] [expr {$vdd_y + 0.57}]
-        }
-        foreach dx {-0.42 0 0.42} {
-            draw::via1 [expr {$x + $dx}] $vdd_y
-            foreach dy {-0.42 0 0.42} {
-                draw::stack [expr {$x + $dx}] [expr {$vdd_y + $dy}] 2 4
-            }
-        }
+        draw::riser_tie $x $vdd_y
         lappend risers VDDP $x1 $x2
     }
 

@@ -107,3 +107,53 @@ proc draw::label_box {cell name} {
     select clear
     return [box values]
 }
+
+# Join a rail of net to every strap of that net in straps (net x1 x2 ...) with a 2 x 2 via stack
+# from Metal1 to Metal4. The arrays move inward at the block's edges, so that their pads stay inside.
+proc draw::strap_tap {straps net y bottom top} {
+    set y [expr {min(max($y, $bottom + 0.4), $top - 0.4)}]
+    foreach {name x1 x2} $straps {
+        if {$name ne $net} continue
+        foreach layer {metal1 metal2 metal3} {
+            rect $layer $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+        }
+        set x [expr {($x1 + $x2) / 2.0}]
+        foreach dx {-0.21 0.21} {
+            foreach dy {-0.21 0.21} {
+                stack [expr {$x + $dx}] [expr {$y + $dy}] 1 4
+            }
+        }
+    }
+}
+
+# Join a Metal5 band at y to every strap of net in straps with a 2 x 2 via4 array
+proc draw::strap_band {straps net y} {
+    foreach {name x1 x2} $straps {
+        if {$name ne $net} continue
+        set x [expr {($x1 + $x2) / 2.0}]
+        foreach dx {-0.22 0.22} {
+            foreach dy {-0.3 0.3} {
+                via4 [expr {$x + $dx}] [expr {$y + $dy}]
+            }
+        }
+    }
+}
+
+# Tie a 1 um Metal4 riser at x to the Metal5 band and, through 3 x 3 stacks, to the Metal1 rail
+# centred at y
+proc draw::riser_tie {x y} {
+    foreach dx {-0.21 0.21} {
+        foreach dy {-0.63 -0.21 0.21 0.63} {
+            via4 [expr {$x + $dx}] [expr {$y + $dy}]
+        }
+    }
+    foreach layer {metal2 metal3 metal4} {
+        rect $layer [expr {$x - 0.52}] [expr {$y - 0.57}] [expr {$x + 0.52}] [expr {$y + 0.57}]
+    }
+    foreach dx {-0.42 0 0.42} {
+        via1 [expr {$x + $dx}] $y
+        foreach dy {-0.42 0 0.42} {
+            stack [expr {$x + $dx}] [expr {$y + $dy}] 2 4
+        }
+    }
+}
