@@ -109,6 +109,8 @@ xcw15 dout15 0 cparasitic c=10f
 
 .save v(vdd) v(clk) v(dout0) v(xm.sae) v(xm.lopen) v(xm.xarr.wlin0) v(xm.xarr.wl0) v(xm.xarr.wlin1)
 + v(xm.xarr.wl1) v(xm.xarr.xmlwd0.bst) v(xm.xarr.xmlwd1.bst)
++ v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10)
++ v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(xm.xarr.xc0_0.q) v(xm.xarr.xc0_1.q) v(xm.xarr.xc0_2.q) v(xm.xarr.xc0_3.q) v(xm.xarr.xc0_4.q)
 + v(xm.xarr.xc0_5.q) v(xm.xarr.xc0_6.q) v(xm.xarr.xc0_7.q) v(xm.xarr.xc0_8.q) v(xm.xarr.xc0_9.q)
 + v(xm.xarr.xc0_10.q) v(xm.xarr.xc0_11.q) v(xm.xarr.xc0_12.q) v(xm.xarr.xc0_13.q) v(xm.xarr.xc0_14.q)
@@ -117,8 +119,8 @@ xcw15 dout15 0 cparasitic c=10f
 + v(xm.xarr.xc1_5.q) v(xm.xarr.xc1_6.q) v(xm.xarr.xc1_7.q) v(xm.xarr.xc1_8.q) v(xm.xarr.xc1_9.q)
 + v(xm.xarr.xc1_10.q) v(xm.xarr.xc1_11.q) v(xm.xarr.xc1_12.q) v(xm.xarr.xc1_13.q) v(xm.xarr.xc1_14.q)
 + v(xm.xarr.xc1_15.q)
-* The core bench's dip moved 3 % from reltol 1e-4 to 1e-5, far inside its window, so this whole-macro
-* bench keeps the shared 1e-4.
+* This bench keeps the shared reltol 1e-4. At 2e-4 the dip moved 2.9 to 4.6 % and the TM_NOASSIST
+* distance 0.5 mV, more than the stated tolerance (doc/tolerance.md).
 .tran 0.01n 405n 0 0.5n
 
 .control
@@ -231,6 +233,52 @@ foreach cycle 1 2 3 5 6 7
   end
 end
 
+* measure the level 1 ns before WLIN falls in each row's first write
+* A failed measure keeps its earlier value, so each measure from here on starts from -1, which no
+* time or level that it takes can reach.
+foreach row 0 1
+  let late_td = 4n + 50n * $row
+  let late_fall_$row = -1
+  meas tran late_fall_$row when v(xm.xarr.wlin$row)=$&half fall=1 td=$&late_td
+  let late_end_$row = -1
+  if late_fall_$row gt 0
+    let late_at = late_fall_$row - 1n
+    meas tran late_end_$row find v(xm.xarr.wl$row) at=$&late_at
+  end
+  if late_end_$row gt 0
+    let late_level = (late_end_$row - supply) * 1000
+    echo "wordline: row $row, $&late_level mV over VDD 1 ns before WLIN falls"
+  else
+    echo "wordline: row $row, level before WLIN falls not measured"
+  end
+end
+
+* sample DOUT 20 ns after the rising edge of each read and compare it with the data written
+* Cycles 2 and 6 read P (a one in even columns), cycles 3 and 7 its inverse. Each bit is taken
+* over 1 ns about that time and counted only where the run has points in it.
+let read_errors = 0
+let read_samples = 0
+foreach cycle 2 3 6 7
+  let dout_td = 4n + 50n * $cycle
+  let dout_edge = -1
+  meas tran dout_edge when v(clk)=$&half rise=1 td=$&dout_td
+  let dout_window = (time ge dout_edge + 19.5n) * (time le dout_edge + 20.5n) * (dout_edge gt 0)
+  let dout_even = ($cycle eq 2) + ($cycle eq 6)
+  let dout_wrong = 0
+  let dout_taken = 0
+  if vecmax(dout_window) gt 0
+    foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let dout_one = dout_even ne ($column % 2)
+      let dout_high = vecmax(v(dout$column) * dout_window) gt half
+      let dout_wrong = dout_wrong + (dout_high ne dout_one)
+      let dout_taken = dout_taken + 1
+    end
+  end
+  echo "wordline: cycle $cycle, $&dout_wrong wrong DOUT bits of $&dout_taken sampled"
+  let read_errors = read_errors + dout_wrong
+  let read_samples = read_samples + dout_taken
+end
+
 * figures, each row's under the row's name, so that the worse of the two is judged
 let alpha_0 = (w_wl_0 - supply) * 1000
 let alpha_1 = (w_wl_1 - supply) * 1000
@@ -276,6 +324,20 @@ echo "t_access_ns = $&access6"
 echo "t_access_ns = $&access7"
 echo "assist_errors = $&errors_assist"
 echo "noassist_errors = $&errors_noassist"
+
+* print the late boost and the read data
+if late_end_0 gt 0
+  let boost_end_0 = (late_end_0 - supply) * 1000
+  echo "boost_end_mv = $&boost_end_0"
+end
+if late_end_1 gt 0
+  let boost_end_1 = (late_end_1 - supply) * 1000
+  echo "boost_end_mv = $&boost_end_1"
+end
+echo "read_errors = $&read_errors"
+if read_samples eq 64
+  echo "read_bits = $&read_samples"
+end
 .endc
 
 .end

@@ -6,13 +6,13 @@ set wordline_cases [file join $root tests cases wordline]
 set wordline_levels {
     alpha_0 80 alpha_1 110 read_2 0.42 read_3 0.38 dip_0 60 dip_1 70 dip_2 80 dip_3 90
     sag_4 0 sag_5 0 sag_6 0 sag_7 0 peak_4 0 peak_5 0 peak_6 0 peak_7 0 early_7 0 opening_7 0
-    access_3 2 access_6 2.5 access_7 1.5 sae_low 31 lopen_high 32.2
+    access_3 2 access_6 2.5 access_7 1.5 sae_low 31 lopen_high 32.2 low_1 0 low_6 0
 }
 
 # Figures of the bench and how often each is printed
 set wordline_figures {
     alpha_mv 2 read_low_ratio 2 dip_mv 4 noassist_dev_mv 4 sae_lopen_ns 1 t_access_ns 3
-    assist_errors 1 noassist_errors 1
+    assist_errors 1 noassist_errors 1 boost_end_mv 2 read_errors 1 read_bits 1
 }
 
 proc wordline_file {path} {
@@ -137,6 +137,16 @@ check "no wrong cells" {
     list [dict get $results assist_errors] [dict get $results noassist_errors]
 } "0 0"
 
+# The stand-in's boost sags linearly to half of alpha as WLIN falls, so 1 ns before WLIN's
+# half-crossing 0.524 of alpha is left
+check "late boost of rows 0 and 1" {wordline_values [wordline_run {}] boost_end_mv %.1f} "41.9 57.6"
+check "every DOUT bit read right" {
+    set results [wordline_run {}]
+    list [dict get $results read_errors] [dict get $results read_bits]
+} "0 64"
+check "DOUT1 held low is wrong in the reads of P" {dict get [wordline_run {low_1 1}] read_errors} 2
+check "DOUT6 held low is wrong in the reads of the inverse" {dict get [wordline_run {low_6 1}] read_errors} 2
+
 # Run the levels the other way round, row 0 boosted more and LOPEN high before SAE low
 set swapped {
     alpha_0 125 alpha_1 65 read_2 0.35 read_3 0.45 dip_0 90 dip_1 80 dip_2 70 dip_3 60
@@ -147,6 +157,7 @@ check "read level swapped" {wordline_values [wordline_run $swapped] read_low_rat
 check "dips swapped" {wordline_values [wordline_run $swapped] dip_mv %.0f} "90 80 70 60"
 check "LOPEN high before SAE low is negative" {wordline_values [wordline_run $swapped] sae_lopen_ns %.2f} -0.40
 check "access swapped" {wordline_values [wordline_run $swapped] t_access_ns %.2f} "3.10 1.20 2.40"
+check "late boost swapped" {wordline_values [wordline_run $swapped] boost_end_mv %.1f} "65.5 34.1"
 
 # Run each distance from VDD with TM_NOASSIST set
 check "dip on row 0 in cycle 4" {wordline_values [wordline_run {sag_4 20}] noassist_dev_mv %.0f} "20 0 0 0"
@@ -180,6 +191,7 @@ check "WLIN1 that never rises fails" {
     wordline_run {} [regsub -line {^(vwlin1 wlin1 VSS) pwl\(.*\n(\+.*)} [wordline_standin] {\1 0}]
 } "error: wordline: ngspice: *w_wlin_1*"
 check "DOUT0 that never falls in cycle 7 fails" {wordline_run {access_7 100}} "error: wordline: ngspice: *a_dout_7*"
+
 check "missing cell fails" {
     wordline_run {} [regsub -line {^xc1_7 } [wordline_standin] {xc1_7x }]
 } "error: wordline: ngspice: *xc1_7.q*"
@@ -194,4 +206,10 @@ check "nan figure fails" {
 check "empty figure fails" {
     wordline_results [regsub -line {^alpha_mv = 110$} [wordline_log [wordline_deck {}]] "alpha_mv = "]
 } "error: wordline: alpha_mv is not a number: {}"
+check "missing late boost fails" {
+    wordline_results [regsub -line {^boost_end_mv = .*\n} [wordline_log [wordline_deck {}]] ""]
+} "error: wordline: boost_end_mv printed 1 times, not 2"
+check "read count missing when a sample is lost" {
+    wordline_results [regsub -line {^read_bits = .*\n} [wordline_log [wordline_deck {}]] ""]
+} "error: wordline: read_bits printed 0 times, not 1"
 check "empty log fails" {wordline_results ""} "error: wordline: alpha_mv printed 0 times, not 2"

@@ -20,6 +20,23 @@ vdout0 DOUT0 VSS pwl(0 0 {(105 + 2)*1e-9} 0 {(105.1 + 2)*1e-9} {vdd}
 + {(155 + access_3)*1e-9} {vdd} {(155.1 + access_3)*1e-9} 0
 + {(305 + access_6)*1e-9} 0 {(305.1 + access_6)*1e-9} {vdd}
 + {(355 + access_7)*1e-9} {vdd} {(355.1 + access_7)*1e-9} 0)
+
+* the other DOUTs follow DOUT0 in even columns and its inverse in odd ones; low_C holds DOUT C low
+bdout1 DOUT1 VSS v=(1 - low_1) * ({vdd} - v(DOUT0))
+bdout2 DOUT2 VSS v=v(DOUT0)
+bdout3 DOUT3 VSS v={vdd} - v(DOUT0)
+bdout4 DOUT4 VSS v=v(DOUT0)
+bdout5 DOUT5 VSS v={vdd} - v(DOUT0)
+bdout6 DOUT6 VSS v=(1 - low_6) * v(DOUT0)
+bdout7 DOUT7 VSS v={vdd} - v(DOUT0)
+bdout8 DOUT8 VSS v=v(DOUT0)
+bdout9 DOUT9 VSS v={vdd} - v(DOUT0)
+bdout10 DOUT10 VSS v=v(DOUT0)
+bdout11 DOUT11 VSS v={vdd} - v(DOUT0)
+bdout12 DOUT12 VSS v=v(DOUT0)
+bdout13 DOUT13 VSS v={vdd} - v(DOUT0)
+bdout14 DOUT14 VSS v=v(DOUT0)
+bdout15 DOUT15 VSS v={vdd} - v(DOUT0)
 .ends
 
 * The levels are in mV (read_C in VDD) and named after the cycle that they shape.
