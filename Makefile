@@ -8,11 +8,12 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/mag
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The macro's configuration holds the longest chain (the array benches), so it starts first
+CONFIGS  := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells netlists layout rules irdrop generated check signoff test sa_pair crossings tolerance plots clean
+.PHONY: all summary cells netlists layout rules irdrop generated check signoff test array march sa_pair crossings tolerance plots clean
 
-all: array
+all: summary
 
 # xschem leaves to SPICE
 cells: $(CELL_NETLISTS)
@@ -22,7 +23,7 @@ build/cells/%.spice: cells/%.sch
 	$(XSCHEM) -o build/cells $< > build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/cells/$*.log)"; exit 1; }
 
-# SPICE levels and the array deck, typed out by scripts
+# SPICE levels and the array decks, typed out by scripts
 netlists: cells
 	tclsh netlist/levels.tcl
 	tclsh benches/array_gen.tcl
@@ -72,10 +73,16 @@ plots:
 
 # committed generated files must equal fresh ones
 generated: netlists
-	@git diff --quiet -- netlist benches/array.sp || { git diff --stat -- netlist benches/array.sp; echo "generated files differ from their scripts"; exit 1; }
+	@git diff --quiet -- netlist benches/array_*.sp || { git diff --stat -- netlist benches/array_*.sp; echo "generated files differ from their scripts"; exit 1; }
 
-# array bench at typical
-array: netlists
+# short table at typical: two words written and read back in each mode on the extracted macro, one core
+summary: netlists layout
+	signoff sim $(CONFIG) core --corner tt -j 1 > build/summary.log 2>&1 || { cat build/summary.log; exit 1; }
+	@tclsh benches/summary.tcl build/signoff/sram16x16.sim.core/spec/core/tt/run.log tt \
+	    signoff/sram16x16.limits.toml signoff/sram16x16.toml
+
+# whole checkerboard and inverse pattern at typical, both halves side by side
+array: netlists layout
 	signoff sim $(CONFIG) array --corner tt
 
 # sense amplifier offset with mismatch on the input pair alone, outside sign-off
@@ -92,16 +99,36 @@ crossings: netlists layout
 	@mkdir -p build
 	signoff run signoff/runs/crossings.toml --only spec | tee build/crossings.log
 
-# core figures at the core bench's reltol 3e-5 and at 1e-5, recorded in doc/failures.md
+# the array bench at its own options and at the shared ones and the snm bench at its own steps and
+# finer ones, at the five corners, side by side, and the core-only bench at its reltol 3e-5 and at
+# 1e-5 (outside CI, about 90 min on 8 cores)
+TOLERANCE_CORNERS ?= tt,ss_cold,ff_hot,sf_cold,fs_hot
 tolerance: netlists layout
+	tclsh benches/tolerance.tcl decks build/tolerance/shared benches/array_checkerboard.sp benches/array_inverse.sp
+	signoff sim signoff/runs/tolerance.toml array array_shared --corner $(TOLERANCE_CORNERS) \
+	    --out build/tolerance/sim > build/tolerance/sim.log 2>&1 || { tail -30 build/tolerance/sim.log; exit 1; }
+	tclsh benches/tolerance.tcl pairs build/tolerance/sim shared array > build/tolerance/array.md; \
+	    status=$$?; cat build/tolerance/array.md; exit $$status
+	tclsh benches/tolerance.tcl variant benches/snm.sp build/tolerance/fine '.tran 10p 6n 0 100p' '.tran 10p 6n' \
+	    'dc vu $$u_start $$u_end 0.012' 'dc vu $$u_start $$u_end 0.002'
+	signoff sim signoff/runs/tolerance.toml snm snm_fine --samples 10 --corner $(TOLERANCE_CORNERS) \
+	    --out build/tolerance/snm > build/tolerance/snm.log 2>&1 || { tail -30 build/tolerance/snm.log; exit 1; }
+	tclsh benches/tolerance.tcl pairs build/tolerance/snm fine snm > build/tolerance/snm.md; \
+	    status=$$?; cat build/tolerance/snm.md; exit $$status
 	signoff sim signoff/core.toml core --corner tt
-	rm -rf build/tolerance && cp -r build/signoff/core.sim.core/spec/core/tt build/tolerance
-	sed -i 's/^\.options reltol=3e-5$$/.options reltol=1e-5/' build/tolerance/run.sp
-	@grep -qx '.options reltol=1e-5' build/tolerance/run.sp || { echo "tolerance: the core deck sets no reltol of 3e-5"; exit 1; }
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/tolerance/
-	cd build/tolerance && PDK=ihp-sg13g2 ngspice -b run.sp > tight.log 2>&1
+	rm -rf build/tolerance/core && cp -r build/signoff/core.sim.core/spec/core/tt build/tolerance/core
+	sed -i 's/^\.options reltol=3e-5$$/.options reltol=1e-5/' build/tolerance/core/run.sp
+	@grep -qx '.options reltol=1e-5' build/tolerance/core/run.sp || { echo "tolerance: the core deck sets no reltol of 3e-5"; exit 1; }
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/tolerance/core/
+	cd build/tolerance/core && PDK=ihp-sg13g2 ngspice -b run.sp > tight.log 2>&1
 	tclsh benches/tolerance.tcl build/signoff/core.sim.core/spec/core/tt/run.log \
-	    build/tolerance/tight.log alpha_mv dip_mv t_access_ns | tee build/tolerance.log
+	    build/tolerance/core/tight.log alpha_mv dip_mv t_access_ns | tee build/tolerance/core.log
+
+# March C- self-checking bench on the model alone, with the block figures of a recorded run (seconds)
+march:
+	@mkdir -p build/march
+	SIGNOFF_DIR=build/march tclsh benches/bist.tcl tests/cases/bist/params.f > build/march/bist.log 2>&1 || { cat build/march/bist.log; exit 1; }
+	@tail -4 build/march/bist.log
 
 # own tests
 check: netlists

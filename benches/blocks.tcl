@@ -177,6 +177,39 @@ proc blocks::flatten {lines flat} {
     return $result
 }
 
+# Return the lines without the .subckt definitions that no instance outside them reaches, counting
+# every instance of the netlist as outside
+proc blocks::reachable {lines netlist} {
+    set bodies [dict create]
+    set top [lmap card [cards [split $netlist \n]] {
+        expr {[regexp -nocase {^\s*x} $card] ? [called $card] : [continue]}
+    }]
+    set inside ""
+    foreach card [cards $lines] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $card -> name]} {
+            set inside [string tolower $name]
+            dict set bodies $inside {}
+        } elseif {[regexp -nocase {^\s*\.ends\M} $card]} {
+            set inside ""
+        } elseif {[regexp -nocase {^\s*x} $card]} {
+            if {$inside eq ""} {
+                lappend top [called $card]
+            } else {
+                dict lappend bodies $inside [called $card]
+            }
+        }
+    }
+    set wanted {}
+    set queue $top
+    while {[llength $queue]} {
+        set queue [lassign $queue name]
+        if {$name in $wanted || ![dict exists $bodies $name]} continue
+        lappend wanted $name
+        lappend queue {*}[dict get $bodies $name]
+    }
+    return [without $lines [lmap name [dict keys $bodies] {expr {$name in $wanted ? [continue] : $name}}]]
+}
+
 # Return a runnable deck: title, header, netlist, then the deck's own body
 proc blocks::deck {path header netlist} {
     if {![file readable $path]} {error "no deck at $path"}
@@ -184,7 +217,7 @@ proc blocks::deck {path header netlist} {
     if {![file readable $header]} {error "no header at $header"}
     set cells [read_text $netlist]
     set title [lindex [split [read_text $path] \n] 0]
-    set body [without [expand $path] [defined $cells]]
+    set body [reachable [without [expand $path] [defined $cells]] $cells]
     set body [flatten $body [flat_cells $cells $body]]
     set lines [list $title ".include \"$header\"" ".include \"$netlist\"" {*}$body ".end"]
     return "[join $lines \n]\n"
@@ -288,10 +321,9 @@ proc blocks::write_defines {path parameters} {
     close $channel
 }
 
-# Run one deck with ngspice in a folder; return its log
-proc blocks::run {text folder name} {
+# Start one deck with ngspice in a folder; return what finish needs
+proc blocks::start {text folder name} {
     set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
     set channel [open $deck w]
     puts -nonewline $channel $text
     close $channel
@@ -301,8 +333,17 @@ proc blocks::run {text folder name} {
     if {[auto_execok stdbuf] ne ""} {set command [list stdbuf -oL {*}$command]}
     set here [pwd]
     cd $folder
-    set status [catch {exec {*}$command >& $name.log} message]
+    set status [catch {open "|$command >& $name.log" w} pipe]
     cd $here
+    if {$status} {error "ngspice did not start on $name: $pipe"}
+    return [list $pipe $folder $name]
+}
+
+# Wait for a started deck; return its log after its checks
+proc blocks::finish {started} {
+    lassign $started pipe folder name
+    set log [file join $folder $name.log]
+    set status [catch {close $pipe} message]
     if {![file readable $log]} {error "ngspice left no log for $name: $message"}
     set text [read_text $log]
     if {$status} {error "ngspice stopped on $name ($message); see $log"}
@@ -313,14 +354,20 @@ proc blocks::run {text folder name} {
     return $text
 }
 
+# Run one deck with ngspice in a folder; return its log
+proc blocks::run {text folder name} {
+    return [finish [start $text $folder $name]]
+}
+
 proc blocks::environment {name} {
     global env
     if {![info exists env($name)] || $env($name) eq ""} {error "$name is not set: run this inside a signoff command bench"}
     return $env($name)
 }
 
-# Simulate both blocks into a folder and return the parameters
-proc blocks::main {folder} {
+# Simulate both blocks into a folder, side by side with any further decks (name and file pairs),
+# and return the parameters and each further deck's log
+proc blocks::main {folder {further {}}} {
     variable root
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
@@ -329,20 +376,32 @@ proc blocks::main {folder} {
     set folder [file normalize $folder]
 
     # The wordline figures come from the whole drawn macro, whose periphery sets the timing
-    set logs {}
-    foreach {bench file} {core wordline sa sa} {
-        puts "blocks: running the $bench bench ($file.sp) at [environment SIGNOFF_CORNER]"
+    set started {}
+    foreach {name file} [list core wordline sa sa {*}$further] {
+        puts "blocks: starting $name ($file.sp) at [environment SIGNOFF_CORNER]"
         flush stdout
         set text [deck [file join $root benches $file.sp] $header $netlist]
-        dict set logs $bench [figures [run $text $folder $bench]]
+        lappend started $name [start $text $folder $name]
     }
 
-    set parameters [parameters [dict get $logs core] [dict get $logs sa] $supply]
+    # wait for every run before a failure is reported, so that none is left behind
+    set logs {}
+    set problems {}
+    foreach {name run} $started {
+        if {[catch {finish $run} text]} {
+            lappend problems $text
+        } else {
+            dict set logs $name $text
+        }
+    }
+    if {[llength $problems]} {error [join $problems "; "]}
+
+    set parameters [parameters [figures [dict get $logs core]] [figures [dict get $logs sa]] $supply]
     write_defines [file join $folder params.f] $parameters
     dict for {name value} $parameters {
         puts "[printed $name] = [format %.6g $value]"
     }
-    return $parameters
+    return [dict create parameters $parameters logs [dict remove $logs core sa]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

@@ -48,15 +48,9 @@ proc model_bench::main {} {
     variable root
     set folder [file normalize [blocks::environment SIGNOFF_DIR]]
 
-    # block figures and the model's parameters
-    blocks::main $folder
-
-    # short read on the transistor macro
-    puts "model: reading word 0 on the transistor macro"
-    flush stdout
-    set deck [blocks::deck [file join $root benches model_read.sp] \
-        [blocks::environment SIGNOFF_HEADER] [blocks::environment SIGNOFF_NETLIST]]
-    set transistors [access [blocks::run $deck $folder model_read] transistors]
+    # block figures, the model's parameters and a short read on the transistor macro, side by side
+    set runs [blocks::main $folder {model_read model_read}]
+    set transistors [access [dict get $runs logs model_read] transistors]
 
     # the same read on the model
     puts "model: reading word 0 on the model in Icarus"

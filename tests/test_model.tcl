@@ -116,7 +116,14 @@ proc deck {name} {
 check "title first" {lindex [deck top.sp] 0} "deck with nested includes"
 check "header and netlist next" {lmap line [lrange [deck top.sp] 1 2] {file tail [string trim [lindex $line 1] \"]}} \
     "header.spice netlist.spice"
-check "included files read in" {llength [lsearch -all -regexp [deck top.sp] {^\.subckt (buf|inner|row) }]} 3
+check "included files read in" {llength [lsearch -all -regexp [deck top.sp] {^\.subckt (buf|inner) }]} 2
+check "subcircuit that only a netlist cell's schematic calls left out" {lsearch -all -regexp [deck top.sp] {^\.subckt row }} ""
+check "subcircuit that the netlist calls kept" {
+    blocks::reachable {{.subckt used a} {r1 a 0 1k} .ends {.subckt spare a} {r1 a 0 1k} .ends {r2 n 0 1k}} ".subckt top n\nxu n used\n.ends"
+} "{.subckt used a} {r1 a 0 1k} .ends {r2 n 0 1k}"
+check "subcircuit reached through another kept" {
+    blocks::reachable {{.subckt outer a} {xi a inner} .ends {.subckt inner a} {r1 a 0 1k} .ends {x1 n outer}} ""
+} "{.subckt outer a} {xi a inner} .ends {.subckt inner a} {r1 a 0 1k} .ends {x1 n outer}"
 check "netlist's own cells left out" {lsearch -all -regexp [deck top.sp] {^\.subckt core }} ""
 check "probes into an extracted cell joined" {lsearch -inline -all -regexp [deck top.sp] {^\.(ic|save) }} \
     "{.ic v(xcore.xrow_xc0_q)=0} {.save v(xcore.xrow_xmlwd_cutoff) v(xbuf.xinner.n) v(mid)}"
