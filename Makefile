@@ -77,9 +77,10 @@ generated: netlists
 
 # short table at typical: two words written and read back in each mode on the extracted macro, one core
 summary: netlists layout
-	signoff sim $(CONFIG) core --corner tt -j 1 > build/summary.log 2>&1 || { cat build/summary.log; exit 1; }
-	@tclsh benches/summary.tcl build/signoff/sram16x16.sim.core/spec/core/tt/run.log tt \
-	    signoff/sram16x16.limits.toml signoff/sram16x16.toml
+	@echo "summary: the wordline bench at tt on the extracted macro, one core, about 10 min (log in build/summary.log)"
+	@signoff sim $(CONFIG) core --corner tt -j 1 > build/summary.log 2>&1; \
+	    tclsh benches/summary.tcl build/signoff/sram16x16.sim.core/spec/core/tt/run.log tt \
+	    signoff/sram16x16.limits.toml signoff/sram16x16.toml || { tail -20 build/summary.log; exit 1; }
 
 # whole checkerboard and inverse pattern at typical, both halves side by side
 array: netlists layout

@@ -40,8 +40,19 @@ proc cpu_table::copies {processes} {
     return $copies
 }
 
+# Return the configuration whose signoff run is a process's nearest ancestor, or ""
+proc cpu_table::config_above {process byid} {
+    for {set depth 0} {$depth < 20} {incr depth} {
+        if {[regexp {signoff run (?:\S*/)?([^/ ]+)\.toml} [dict get $process args] -> config]} {return $config}
+        set parent [dict get $process ppid]
+        if {![dict exists $byid $parent]} break
+        set process [dict get $byid $parent]
+    }
+    return ""
+}
+
 # Return the part of a process: a kind (bench, fault, check, build), a name and a run
-proc cpu_table::part {process copies} {
+proc cpu_table::part {process copies {byid {}}} {
     set place [expr {[dict get $process signoff_dir] ne "" ? [dict get $process signoff_dir] : [dict get $process cwd]}]
     if {[regexp {/build/signoff/([^/]+)/faults/([^/]+)} $place -> config fault]} {
         return [list fault "$config $fault" $fault]
@@ -56,8 +67,10 @@ proc cpu_table::part {process copies} {
     if {[regexp {/build/signoff/([^/.]+)/([^/]+)(/[^/]+)?} $place -> config check item]} {
         return [list check "$config $check" $check$item]
     }
-    if {[regexp {^/var/tmp/signoff-} $place]} {
-        return [list fault "unknown copy" $place]
+    # A fault given as a command runs no signoff of its own, so only its configuration is known
+    if {[regexp {^(/var/tmp/signoff-[^/]+)} $place -> copy]} {
+        set config [config_above $process $byid]
+        return [list fault [string trim "$config fault run as a command"] $copy]
     }
     return [list build "build and own tests" build]
 }
@@ -69,10 +82,12 @@ proc cpu_table::get {dictionary default args} {
 # Sum the processes by part; return a dict of part -> {kind runs cpu wall start end}
 proc cpu_table::parts {processes} {
     set copies [copies $processes]
+    set byid {}
+    foreach process $processes {dict set byid [dict get $process pid] $process}
     set zero [tcl::mathfunc::min {*}[lmap process $processes {dict get $process start_s}]]
     set parts {}
     foreach process $processes {
-        lassign [part $process $copies] kind name run
+        lassign [part $process $copies $byid] kind name run
         set start [expr {[dict get $process start_s] - $zero}]
         set end [expr {[dict get $process last_s] - $zero}]
         dict set parts $name kind $kind
@@ -85,7 +100,8 @@ proc cpu_table::parts {processes} {
     set result {}
     dict for {name part} $parts {
         set runs [dict get $part runs]
-        set walls [lmap {run span} $runs {expr {[dict get $span end] - [dict get $span start]}}]
+        # A run seen once ends at its start, whatever the fraction of a second it started in
+        set walls [lmap {run span} $runs {expr {max(0.0, [dict get $span end] - [dict get $span start])}}]
         set starts [lmap {run span} $runs {dict get $span start}]
         set ends [lmap {run span} $runs {dict get $span end}]
         dict set result $name [dict create kind [dict get $part kind] runs [dict size $runs] cpu [dict get $part cpu] \

@@ -28,18 +28,24 @@ proc tolerance::figures {text} {
     return $figures
 }
 
+# Return one figure's values in both runs, which must hold as many of them
+proc tolerance::pair {reference other name} {
+    foreach run {reference other} {
+        if {![dict exists [set $run] $name]} {error "figure $name is missing from the $run run"}
+    }
+    set before [dict get $reference $name]
+    set after [dict get $other $name]
+    if {[llength $before] != [llength $after]} {
+        error "figure $name has [llength $before] values in the reference run and [llength $after] in the other"
+    }
+    return [list $before $after]
+}
+
 # Largest relative change of each named figure, in percent of the reference value
 proc tolerance::compare {reference other names} {
     set result {}
     foreach name $names {
-        foreach run {reference other} {
-            if {![dict exists [set $run] $name]} {error "figure $name is missing from the $run run"}
-        }
-        set before [dict get $reference $name]
-        set after [dict get $other $name]
-        if {[llength $before] != [llength $after]} {
-            error "figure $name has [llength $before] values in the reference run and [llength $after] in the other"
-        }
+        lassign [pair $reference $other $name] before after
         set worst 0.0
         foreach a $before b $after {
             if {$a == 0} {error "figure $name is zero in the reference run"}
@@ -65,14 +71,7 @@ proc tolerance::judge {reference other} {
     if {![llength $names]} {error "neither run printed a figure"}
     set result {}
     foreach name $names {
-        foreach run {reference other} {
-            if {![dict exists [set $run] $name]} {error "figure $name is missing from the $run run"}
-        }
-        set before [dict get $reference $name]
-        set after [dict get $other $name]
-        if {[llength $before] != [llength $after]} {
-            error "figure $name has [llength $before] values in the reference run and [llength $after] in the other"
-        }
+        lassign [pair $reference $other $name] before after
         set rule [rule $name]
         set worst 0.0
         foreach a $before b $after {

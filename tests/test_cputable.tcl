@@ -26,7 +26,11 @@ check "fault's copy build goes to the fault" {field $base "sram16x16 sa_inputs_c
 check "fault's span from its build to its end" {field $base "sram16x16 sa_inputs_crossed" end} 2400.0
 check "extraction runs counted by cell" {field $base "sram16x16 cells" runs} 2
 check "extraction's longest run is one cell's" {field $base "sram16x16 cells" wall} 30.0
-check "project build apart" {field $base "build and own tests" cpu} 53.5
+check "run seen once has no negative length" {
+    field [string map {"1050.00\t1110\t40.0" "1050.60\t1050\t0.2"} $base] "macro drc" wall
+} 0.0
+check "command fault named by its configuration" {field $base "sram16x16 fault run as a command" cpu} 2.0
+check "project build apart" {field $base "build and own tests" cpu} 54.0
 check "times from the first start" {field $base "sram16x16 array" start} 100.0
 
 # worst picks in both orders
@@ -38,7 +42,7 @@ check "last part to end named" {cpu_table::markdown [parts_of $base]} "*last ben
 set late [string map {"1100.00\t2300\t1190.0" "1100.00\t3600\t1190.0"} $base]
 check "last part to end when the array ends last" {cpu_table::markdown [parts_of $late]} "*to end was sram16x16 array, at 43.3 min*"
 check "table sorted by CPU" {lindex [split [cpu_table::markdown [parts_of $base]] \n] 2} "| sram16x16 array | bench | 2 | 29.7 | 20.0 | 1.7 | 21.7 |"
-check "total CPU and wall" {lindex [split [cpu_table::markdown [parts_of $base]] \n] end} "47.6 CPU min in 60.0 min of wall time*"
+check "total CPU and wall" {lindex [split [cpu_table::markdown [parts_of $base]] \n] end} "47.7 CPU min in 60.0 min of wall time*"
 
 # missing and garbled input
 check "empty table fails" {parts_of ""} "error: the sampler table has no header line"
