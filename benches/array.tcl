@@ -46,16 +46,7 @@ proc array_bench::main {{source ""}} {
         flush stdout
         lappend started [blocks::start $deck $folder $half]
     }
-    set logs {}
-    set problems {}
-    foreach run $started {
-        if {[catch {blocks::finish $run} text]} {
-            lappend problems $text
-            set text ""
-        }
-        lappend logs $text
-    }
-    if {[llength $problems]} {error [join $problems "; "]}
+    set logs [blocks::finish_all $started]
     puts "array: both halves done, judging"
 
     dict for {name value} [figures $plans $logs $vdd] {

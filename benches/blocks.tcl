@@ -354,9 +354,20 @@ proc blocks::finish {started} {
     return $text
 }
 
-# Run one deck with ngspice in a folder; return its log
-proc blocks::run {text folder name} {
-    return [finish [start $text $folder $name]]
+# Wait for every started deck before a failure is reported, so that none is left running; return
+# their logs in order
+proc blocks::finish_all {runs} {
+    set logs {}
+    set problems {}
+    foreach run $runs {
+        if {[catch {finish $run} text]} {
+            lappend problems $text
+            set text ""
+        }
+        lappend logs $text
+    }
+    if {[llength $problems]} {error [join $problems "; "]}
+    return $logs
 }
 
 proc blocks::environment {name} {
@@ -376,25 +387,19 @@ proc blocks::main {folder {further {}}} {
     set folder [file normalize $folder]
 
     # The wordline figures come from the whole drawn macro, whose periphery sets the timing
+    set names {}
     set started {}
     foreach {name file} [list core wordline sa sa {*}$further] {
         puts "blocks: starting $name ($file.sp) at [environment SIGNOFF_CORNER]"
         flush stdout
         set text [deck [file join $root benches $file.sp] $header $netlist]
-        lappend started $name [start $text $folder $name]
+        lappend names $name
+        lappend started [start $text $folder $name]
     }
-
-    # wait for every run before a failure is reported, so that none is left behind
     set logs {}
-    set problems {}
-    foreach {name run} $started {
-        if {[catch {finish $run} text]} {
-            lappend problems $text
-        } else {
-            dict set logs $name $text
-        }
+    foreach name $names text [finish_all $started] {
+        dict set logs $name $text
     }
-    if {[llength $problems]} {error [join $problems "; "]}
 
     set parameters [parameters [figures [dict get $logs core]] [figures [dict get $logs sa]] $supply]
     write_defines [file join $folder params.f] $parameters
