@@ -214,4 +214,50 @@ Review of the whole-macro and sleep-mode plan
      - `make irdrop` extracts the macro with resistance and runs one read at tt (doc/irdrop.md).
        The rule script indexes its boxes in 2 um buckets.
      - The IR-drop figures in doc/irdrop.md, the rule script's time on the macro's flat CIF (316 s
-       before, 3.9 s after), and CI's wall time before and after in the README.
+       before, 3.9 s after), and CI's wall time before and after in the README, whose CPU table
+       gives each bench's, check's and fault's CPU and wall minutes from the sampler that CI runs
+       beside itself (.ci/cpu_sample.tcl).
+
+Review of the verification budget and the sleep benches
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - Split by pattern, the array bench loses its flips and its hold checks: with no .ic only the
+       inverse half writes against stored data, and 256 of the 272 DOUT hold checks take their
+       reference from the read of row 15 that ends the first half.
+     - Hides pattern and dout_hold failures
+     - Each half starts with every cell holding the other half's pattern by .ic, reads row 15
+       before its writes and ends with a CE-low cycle, so every write flips its cell and each half
+       makes 272 hold checks. The command checks each deck's .ic against its plan before it runs,
+       and prints nothing unless 512 pattern bits and 272 hold checks were judged and 512 flips
+       were planned.
+     - The array bench at the five corners in the CI run named in the README (512 bits, 32
+       pre-read bits, 544 hold checks and 512 flips at each). tests/test_array.tcl gives the
+       command a plan without its start state and a deck without its .ic, and both fail.
+   * - CR-2
+     - Sleep figures taken before the switched rails settle read only the off switches.
+     - A false pass of the standby row
+     - Every sleep figure comes from a DC operating point with SLEEP high, the transient starting
+       there with .ic on VDDA, VDDW and VDDP, and each rail's drift printed as a row.
+     - Pending with the sleep mode.
+   * - CR-3
+     - The sleep mode's fault had no short bench, and the LVS fault's patch edits the domain map
+       that the headers change.
+     - CI red, or a fault that cannot be caught
+     - The sleep fault goes in VDDA's clamp, caught by the hold-SNM bench, and the LVS fault moves
+       to a strap that the sleep layout keeps.
+     - Pending with the sleep mode.
+   * - CR-4
+     - The idle row left no room for the always-on gates that the sleep mode adds.
+     - A project row red by construction
+     - The idle row allows 3.0 uA at ff_hot, 0.13 uA over the drawn macro's 2.87 uA.
+     - Pending with the sleep mode.

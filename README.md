@@ -36,17 +36,17 @@ no stability or start-up row applies.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its figure, corner and
 source, with the pins, timing and plots. All of it comes from one CI run on a clean clone of
-commit 92b61c0 (`bash .ci/run` with an empty HOME, started 2026-12-24 20:34 UTC). It took 5401 s
+commit a59c502 (`bash .ci/run` with an empty HOME, started 2026-12-25 06:28 UTC). It took 2932 s
 on 8 cores and ended SIGNOFF PASS for signoff/sram16x16.toml, signoff/core.toml and
 signoff/macro.toml.
 
 | part | rows | simulated | result |
 |---|---|---|---|
-| array | pattern_tt, pattern, pattern_bits, access, bl_split, dout_hold | the whole extracted macro | met at all five corners; access 3.58 ns at worst (ss_cold), split at least 695 mV |
-| wordline levels | alpha, hold_dip, read_low, noassist, assist_data, noassist_data, sae_before_lopen | the whole extracted macro, rows 0 (driver at the left) and 1 (at the right) | met at all five corners; alpha 82.9 to 112.0 mV, TM_NOASSIST at most 3.0 mV from VDD |
+| array | pattern_tt, pattern, pattern_bits, access, bl_split, dout_hold | the whole extracted macro, two halves side by side | met at all five corners; access 3.59 ns at worst (ss_cold), split at least 702 mV |
+| wordline levels | alpha, hold_dip, read_low, noassist, assist_data, noassist_data, read_data, boost_end, sae_before_lopen | the whole extracted macro, rows 0 (driver at the left) and 1 (at the right) | met at all five corners; alpha 82.9 to 112.0 mV, TM_NOASSIST at most 3.0 mV from VDD, boost 61.1 mV at the end of a write at worst |
 | core alone | alpha_core | the drawn core with the periphery as schematic gates | 85.2 to 114.4 mV |
 | bitcell | rsnm_low, rsnm_vdd, rsnm_gain | the drawn bitcell (bitcell_probe) under the drawn core's driver, 100 samples | 431 mV, 175 mV and 1.95 at worst |
-| sense amplifier | sa_offset, sa_sense | the drawn amplifier, 100 samples for the offset | 5.38 mV sigma; no wrong decision |
+| sense amplifier | sa_offset, sa_sense | the drawn amplifier, 100 samples for the offset | 5.38 mV sigma; no wrong decision, in the macro's own configuration too |
 | power | idd, idd_macro, standby | the whole extracted macro | idd 88.0 uA; standby 2.87 uA against 1 uA, a stretch row printed as unmet |
 | real-number model | model_access | the model against a read of the whole extracted macro | 1.76 % at tt |
 | self-test controller | march_assist, march_noassist, bist_bench, bist_reset | the controller on the model | 0 fails, 0 wrong verdicts, 0 unknown outputs |
@@ -59,22 +59,59 @@ The "about" texts that signoff prints for the locked rows ("extracted core", "sc
 written before the macro was drawn; the column "simulated" above says what each row ran on, and
 every transistor row prints as met rather than met on the schematic.
 
-The five planted faults were caught in that run:
+The array bench runs its checkerboard half and its inverse half as two ngspice runs side by side
+(benches/array.tcl). Each half starts with every cell holding the other half's pattern by .ic,
+reads row 15 before its writes, so that DOUT holds a known word through them, and ends with a
+CE-low cycle. Every write therefore flips its cell, which the single run before did only for the
+inverse pattern. The command checks each deck's .ic against its plan before it starts, and prints
+nothing unless 512 pattern bits and 272 DOUT hold checks were judged and 512 flips were planned.
+Both halves judged 512 pattern bits, 32 pre-read bits and 544 hold checks at every corner.
+
+The five planted faults were caught in that run. Each runs on a short bench, beside the array
+benches rather than after them:
 
 | fault | patch | caught by |
 |---|---|---|
-| sense-amplifier inputs crossed, in the schematic and the layout alike | tests/faults/sa_inputs_crossed.patch | sa_sense, 4 wrong decisions at every corner |
-| SAE driver's last stage inv_1 instead of inv_16, in the netlist and the periphery alike | tests/faults/sae_driver_undersized.patch | model_access, 15.64 % at tt |
-| first descending March C- element run ascending | tests/faults/march_down_order_lost.patch | bist_bench, 1755 wrong verdicts |
+| sense-amplifier inputs crossed, in the schematic and the layout alike | tests/faults/sa_inputs_crossed.patch | sa_sense in the macro configuration, 4 wrong decisions at every corner |
+| the driver's CUTOFF and SHAPE taps wired the wrong way round, in the schematic and the layout alike | tests/faults/mlwd_taps_swapped.patch | alpha_core in the core configuration, 0.8 to 7.0 mV against the 50 mV minimum at all five corners |
+| first descending March C- element run ascending | tests/faults/march_down_order_lost.patch | `make march`, the self-checking bench on the model alone (1755 wrong verdicts) |
 | tie strip left out of row 0 | tests/faults/tie_strip_left_out.patch | the kit's DRC (LU.a), core configuration |
 | VDDW left out of the map that joins each domain to VDD | tests/faults/vddw_straps_left_out.patch | LVS of the macro configuration |
 
-The undersized SAE driver now moves the model's CLK-to-SAE figure too, since the model takes it
-from the drawn macro, so the model stays close to the macro, and the catch comes only from the slow
-edge slowing the macro's amplifiers, which the sa bench does not see. It is narrow (15.64 % against
-15 %), but the run is deterministic.
+The swapped taps move alpha, a parameter of the real-number model: TG1 then opens on the later
+tap, so BST rises while TG1 still holds the wordline at WLIN and the boost drains away. The fault
+misses its row by at least 43 mV, where the SAE-driver fault that it replaces missed model_access by
+0.64 % and reran the whole macro. `make march` runs March C- on the model with the block figures of
+a recorded bist run (tests/cases/bist/params.f) in seconds, where the bist bench repeats the
+wordline simulation of the whole macro first.
 
 Nothing stands in signoff/pending. The standby stretch row is printed as unmet.
+
+### Against the run on 92b61c0
+
+Every row's figure is within the stated tolerance (doc/tolerance.md) of its value in the CI run on
+92b61c0. A clean-clone CI run of commit 2202482 (the same circuits and layout), started 2026-12-25
+03:10 UTC on this machine, gave those figures again, and the table compares with it.
+
+| row | 2202482 (as 92b61c0) | a59c502 | change |
+|---|---|---|---|
+| access, worst (ss_cold) | 3.583 ns | 3.590 ns | +0.20 % |
+| bl_split, least (ss_cold) | 695.1 mV | 701.6 mV | +0.93 % |
+| pattern, dout_hold, pattern_bits | 0, 0, 512 | 0, 0, 512 | none |
+| alpha | 82.88 to 112.0 mV | 82.88 to 112.0 mV | none |
+| hold_dip | 56.44 to 83.24 mV | 56.44 to 83.24 mV | none |
+| read_low | 0.2485 | 0.2485 | none |
+| noassist | 3.0 mV | 3.0 mV | none |
+| rsnm_low, rsnm_vdd | 431.0, 175.3 mV | 431.0, 175.2 mV | -0.01 %, -0.02 % |
+| rsnm_gain | 1.954 | 1.954 | +0.02 % |
+| sa_offset | 5.38 mV | 5.38 mV | none |
+| idd, idd_macro, standby | 87.98, 87.98, 2.87 uA | 87.98, 87.98, 2.87 uA | none |
+| model_access | 1.76 % | 1.76 % | none |
+| alpha_core | 85.17 to 114.4 mV | 85.17 to 114.4 mV | none |
+| logic, flow and rule rows | as listed above | the same | none |
+
+The access time and the split move with the array bench's reltol of 2.5e-4. The snm figures move
+with its coarser steps. The other rows come from benches that were not changed.
 
 ### Timing at tt
 
@@ -86,7 +123,7 @@ and sa benches. Every ordering that the macro needs holds at all five corners.
 | WL at 50 % after CLK rises | 1.23 ns |
 | SAE at 50 % after CLK rises | 2.03 ns |
 | DOUT after SAE, rising and falling (sa bench) | 0.47 ns, 0.51 ns |
-| DOUT after CLK rises (array bench) | 2.59 ns |
+| DOUT after CLK rises (array bench) | 2.60 ns |
 | SAE low before LOPEN high after CLK falls | 1.18 ns |
 
 The drawn periphery first made every access about 1.2 ns slower than the schematic's, because the
@@ -100,9 +137,10 @@ the tree of commit b51be20). The wordline's distance from VDD with TM_NOASSIST s
 2.92 mV there, and 2.43 mV at ff, 1.08 V, 85 C, where the extracted core alone gave 25.4 mV before
 the driver gained its hold device. The slowest access there is 4.03 ns, at ss, 1.08 V, 85 C.
 
-The core-only bench runs at reltol 3e-5 because the hold dip was not settled at 1e-4. `make
-tolerance` on the tree of commit a20339b reran it at 1e-5 at tt, and alpha moved 0.00 %, the dip
-1.10 % and the access time 0.08 %. The whole-macro benches keep the shared 1e-4.
+The array bench runs at reltol 2.5e-4, the loosest setting tried at which every figure it prints
+stays within 1 % of its value at the shared 1e-4 at all five corners (doc/tolerance.md). The
+wordline and power benches moved figures beyond that at looser settings and keep the shared
+options. The core-only bench runs at reltol 3e-5, because its hold dip was not settled at 1e-4.
 
 ### IR drop and CI time
 
@@ -114,13 +152,42 @@ IR drop is measured outside CI by `make irdrop` (doc/irdrop.md): 10.1 mV at the 
 |---|---|---|---|
 | schematic macro with the extracted core | 9597b06 | 3285 s | 46 to 49 min |
 | whole extracted macro | 92b61c0 | 5401 s | 69 to 72 min |
+| the same, clean clone on this machine, CPU sampled | 2202482 | 4699 s | 61 to 62 min, 57 to 59 CPU min |
+| two array halves side by side at reltol 2.5e-4, faults on short benches | a59c502 | 2932 s | 38 to 39 min, 39 to 41 CPU min |
 
-The array benches set CI's wall time: one whole-macro simulation of 65 cycles at each of the five
-corners, side by side with one ngspice thread each. The extracted macro has 4172 devices (each
-finger of a drawn device is one) and 14,100 capacitors, against about 3,300 devices before. The
-faults, which rerun the model and bist benches and the sa bench at five corners, run after the
-specification's rows and took 17 min. The array bench's time limit is 120 min, about 1.7 times
-its run.
+CI samples every process's CPU time once a second beside the run and prints the table below at its
+end. The CPU minutes of each bench add up its runs, the longest run is one corner or sample, and
+the last column gives when the part started and ended, in minutes from the start of the run.
+
+| part | CPU min on 2202482 | longest run | CPU min on a59c502 | longest run | from and to, a59c502 |
+|---|---|---|---|---|---|
+| array | 288.9 | 62.3 | 202.0 | 38.6 | 0.6 to 39.2 |
+| wordline (core bench of sram16x16) | 39.3 | 8.3 | 33.2 | 9.3 | 32.9 to 45.6 |
+| sa | 34.5 | 0.4 | 29.3 | 0.7 | 17.0 to 43.9 |
+| snm | 65.2 | 0.4 | 20.0 | 0.2 | 0.3 to 17.0 |
+| core-only bench (core configuration) | 17.6 | 6.3 | 15.7 | 7.8 | 0.3 to 8.1 |
+| power, sram16x16 and macro | 24.9 | 11.9 | 21.3 | 16.6 | 0.7 to 46.5 |
+| model | 11.8 | 11.9 | 10.4 | 7.3 | 39.3 to 46.6 |
+| bist | 8.1 | 8.2 | 6.9 | 6.7 | 42.1 to 48.9 |
+| flow | 1.1 | 1.5 | 1.1 | 1.7 | 42.2 to 43.8 |
+| sa in the macro configuration | none | | 1.4 | 0.8 | 0.3 to 1.1 |
+| DRC, LVS and extraction of the three configurations | 1.4 | 0.7 | 1.0 | 0.7 | 0.2 to 1.0 |
+| fault sae_driver_undersized (model bench) | 11.7 | 11.9 | removed | | |
+| fault mlwd_taps_swapped (core-only bench) | none | | 14.8 | 11.9 | 8.1 to 20.0 |
+| fault march_down_order_lost | 7.8 (bist bench) | 8.0 | under 0.1 (`make march`) | | 48.9 |
+| fault sa_inputs_crossed | 1.6 | 1.1 | 1.4 | 1.3 | 17.2 to 18.6 |
+| faults tie_strip_left_out and vddw_straps_left_out | 0.7 | 0.4 | 0.7 | 0.6 | 8.1 to 17.9 |
+| all, with the build and own tests | 515.6 | | 359.9 | | 0 to 48.9 |
+
+The total CPU time binds the wall time now. 359.9 CPU minutes on 8 cores take at least 45 min
+even when packed perfectly, and the run took 48.9 min: the array halves ended at 39.2 min, and the
+wordline, power, model and bist runs that signoff starts after the snm and sa samples (in the order
+of the rows) ended at 48.9 min with fewer runs than cores. The array's ten runs are 56 % of the
+work; at reltol 1e-4 they would add about 80 CPU minutes. The run stays over the 45 min aim on this
+machine, so the next cut has to take CPU time away, not pack it better. Sharing the cores costs
+little: the checkerboard half at tt, rerun alone by hand from that run's deck, took 1164 s of CPU
+against about 20 min in CI. Each bench's time limit
+(`minutes` in its [[bench]]) is about 1.5 times its longest run in the run of a59c502.
 
 ## Layout of the macro
 
@@ -209,19 +276,23 @@ own tie strip, with Q and QB brought out as ports, which is column 0 of the row.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the cells and levels, then runs the array bench at typical and prints its figures |
+| `make` | the short table at tt: two words written and read back in each mode on the whole extracted macro (the wordline bench), with the read errors, access time, alpha, read level, dip and TM_NOASSIST distance, on one core in about 7 min (419 s from a clean clone, with the netlists, layout and extraction) |
+| `make array` | the whole checkerboard and inverse pattern on the extracted macro at tt, both halves side by side on two cores, in about 20 min |
 | `make layout` | draws the core and the macro in Magic into build/layout/, with the macro's LEF |
 | `make rules` | times layout/rules.tcl (LU.b and the wide-metal spacing) on the flat core and macro |
 | `make test` | what CI runs: generated files against their scripts, the project's own tests, then `signoff run` on every configuration in signoff/, side by side |
 | `make crossings` | the wordline (whole macro), sa and snm benches at the seven crossings of signoff/runs/crossings.toml |
-| `make tolerance` | the core-only bench at tt at its own reltol and at 1e-5, with the change of alpha, dip and access time |
+| `make tolerance` | the array bench at its own reltol and at the shared one and the snm bench at its own steps and finer ones at the five corners, and the core-only bench at tt at its own reltol and at 1e-5 (doc/tolerance.md, about 90 min on 8 cores; fails when a figure is outside its tolerance) |
+| `make march` | March C- on the model with the block figures of tests/cases/bist/params.f, in seconds; fails when the self-checking bench does |
 | `make irdrop` | the IR drop at the far driver and amplifier on a resistance extraction, one read at tt (about 10 min) |
 | `make doc/core_layout.png`, `make doc/macro_layout.png` | the pictures of the drawn core and macro, with KLayout |
 | `make sa_pair` | the amplifier's offset with mismatch on its input pair alone |
 | `make plots` | the datasheet's plots from a whole sign-off run (RUN=build/signoff/sram16x16) |
 | `tclsh flow/run.tcl` | the stock flow of the controller into build/flow/, with its slacks and route violations |
 
-CI (`.ci/run`) installs what the machine image lacks and calls `make test`.
+CI (`.ci/run`) installs what the machine image lacks and calls `make test`. Beside it, the sampler
+.ci/cpu_sample.tcl reads every process's CPU time from /proc once a second, and .ci/cpu_table.tcl
+prints the CPU and wall minutes of each bench, check and fault when the run ends.
 
 The project needs `signoff`, the sign-off command installed on the machine, and judges nothing
 that it checks. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off.
@@ -242,11 +313,12 @@ controller.
 | cells/ | xschem leaf cells, each size with its reason beside the device |
 | netlist/ | SPICE levels: ctrl (hand-written); row, core, dec4to16, bitcell_probe, the macro's blocks (array16, columns, sa_top, periphery) and the macro, typed out by netlist/levels.tcl |
 | layout/ | Magic scripts of every leaf and block, of the core and of the macro, the shared drawing primitives, the own rule script, the IR-drop extraction and the picture script |
-| benches/ | ngspice benches array, power, wordline (the whole macro's wordlines), core (the core alone), snm, sa and irdrop (the array deck is typed out by benches/array_gen.tcl), and the command benches model, bist and reset |
+| benches/ | ngspice benches power, wordline (the whole macro's wordlines), core (the core alone), snm, sa and irdrop, the two halves of the array bench (typed out by benches/array_gen.tcl), the command benches array, model, bist and reset, the short table and the tolerance comparison |
 | model/ | the real-number SystemVerilog model of the macro |
 | rtl/ | the March C- self-test controller |
 | tb/ | Icarus testbenches: March C- on the model, the reset test, the model's short read |
 | flow/ | the stock ORFS flow of the controller and its timing at the slow and fast corners |
-| signoff/ | the limits copies; the configurations of the macro's rows, of the core and of the drawn macro; their shared parts, the crossing configuration and the pending list |
+| signoff/ | the limits copies; the configurations of the macro's rows, of the core and of the drawn macro; their shared parts, the crossing and tolerance configurations and the pending list |
 | tests/ | tests of the project's own measurement code (runner tests/run.tcl), their cases, and the planted faults |
-| doc/ | datasheet and its plots (made by doc/plots.tcl), design review table, design failures, crossing runs, IR drop and the layout pictures |
+| doc/ | datasheet and its plots (made by doc/plots.tcl), design review table, design failures, crossing runs, simulator tolerance, IR drop and the layout pictures |
+| .ci/ | the CI entry, the CPU sampler and the CPU table |

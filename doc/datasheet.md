@@ -12,8 +12,8 @@ The macro comes with a March C- self-test controller in SystemVerilog (rtl/march
 real-number SystemVerilog model (model/sram16x16.sv) that stands for the macro in logic
 simulation.
 
-Every figure below comes from one CI run on a clean clone of commit 92b61c0 (`bash .ci/run` with
-an empty HOME, started 2026-12-24 20:34 UTC), unless a row says otherwise. That run ended SIGNOFF
+Every figure below comes from one CI run on a clean clone of commit a59c502 (`bash .ci/run` with
+an empty HOME, started 2026-12-25 06:28 UTC), unless a row says otherwise. That run ended SIGNOFF
 PASS for signoff/sram16x16.toml, signoff/core.toml and signoff/macro.toml. The whole macro is drawn
 and extracted: "extracted macro" means that the bench simulated the capacitance extraction of the
 whole drawn macro, and "drawn amplifier" and "drawn bitcell" that it simulated those cells' own
@@ -65,10 +65,10 @@ by a tester for a whole test, and must be static while the macro is accessed.
 | CLK rise to WL at 50 % | 1.23 ns | wordline bench, extracted macro |
 | CLK rise to SAE at 50 % | 2.03 ns | wordline bench, extracted macro |
 | SAE to DOUT, rising and falling, sg13g2_buf_1 and 10 fF | 0.47 and 0.51 ns | sa bench, drawn amplifier |
-| CLK rise to DOUT (t_access) | 2.59 ns | array bench, extracted macro |
+| CLK rise to DOUT (t_access) | 2.60 ns | array bench, extracted macro |
 | SAE low before LOPEN high after CLK falls | 1.18 ns | wordline bench, extracted macro |
 
-t_access is at most 3.58 ns over the five corners (at ss_cold), against the
+t_access is at most 3.59 ns over the five corners (at ss_cold), against the
 specification's 5 ns.
 
 ![access time at the five corners](access.png)
@@ -89,6 +89,12 @@ the two.
 | dip below ground at the end of an access | 20 to 200 mV | 56.4 to 83.2 mV | sf_cold, fs_hot | wordline bench, extracted macro |
 | V_low/VDD, the lowered read level | at most 0.5 | 0.158 to 0.249 | ff_hot | wordline bench, extracted macro |
 | WL distance from VDD with TM_NOASSIST | at most 30 mV | 3.0 mV | fs_hot | wordline bench, extracted macro |
+| WL above VDD 1 ns before WLIN falls, at the end of a 24 ns write | at least 50 mV | 61.1 mV | ff_hot | wordline bench, extracted macro |
+
+After TG1 opens on a write, the boosted wordline floats, and the hold device and TG1's PMOS leak it
+back towards VDD in subthreshold. At ff_hot the boost falls from 95 mV to 61 mV by the end of a
+24 ns write, and by under 10 mV at the other corners (doc/failures.md). The cells flip within
+0.25 ns of the wordline's rise, so the late level does not decide the write.
 
 With TM_NOASSIST set, each driver holds its wordline at VDD through a PMOS from VDD of its own,
 beside TG1, while WLIN is high. It keeps the amplifiers' kickback on the bitlines from pulling the
@@ -121,7 +127,7 @@ Each column has a StrongARM latch with an SR latch on its output. Its input-refe
 |---|---|---|---|
 | offset sigma, 100 samples at tt | at most 10 mV | 5.38 mV | sa bench, drawn amplifier |
 | wrong decisions at ±80 and ±150 mV | 0 | 0 at every corner | sa bench, drawn amplifier |
-| least bitline split when SAE rises | at least 80 mV | 695 mV (ss_cold) | array bench, extracted macro |
+| least bitline split when SAE rises | at least 80 mV | 702 mV (ss_cold) | array bench, extracted macro |
 
 Bitline kickback: when SAE rises, the latch's internal nodes pull charge from the bitlines through
 the input pair's gate capacitance. In the sa bench, with each line fed through 10 kOhm and loaded
@@ -136,8 +142,9 @@ which the driver's hold device holds with TM_NOASSIST set (Wordline levels).
 | figure | limit | value | worst at | source |
 |---|---|---|---|---|
 | read errors, checkerboard and inverse on all 256 bits | 0 | 0 | all five corners | array bench, extracted macro |
-| bits compared in one run | at least 512 | 512 | all five corners | array bench, extracted macro |
-| DOUT bits lost through writes and a CE-low cycle | 0 | 0 | all five corners | array bench, extracted macro |
+| bits compared in one run | at least 512 | 512, and 32 read before the writes | all five corners | array bench, extracted macro |
+| DOUT bits lost through writes and a CE-low cycle, in 544 checks | 0 | 0 | all five corners | array bench, extracted macro |
+| DOUT bits read wrong in two assisted and two TM_NOASSIST reads of rows 0 and 1 | 0 | 0 of 64 | all five corners | wordline bench, extracted macro |
 | rows 0 and 1 cells wrong after assisted writes and reads | 0 | 0 | all five corners | wordline bench, extracted macro |
 | rows 0 and 1 cells wrong after TM_NOASSIST writes and reads | 0 | 0 | all five corners | wordline bench, extracted macro |
 | SAE low before the latches reopen | above 0 ns | 1.08 ns | ff_hot | wordline bench, extracted macro |
@@ -178,6 +185,9 @@ with mode 0 and fails with mode 1 has a cell that writes only with the boost.
 | fail count on a healthy array, TM_NOASSIST set | 0 | 0 | bist bench, on the model at tt |
 | wrong verdicts of the self-checking bench | 0 | 0 | bist bench, on the model at tt |
 | unknown outputs from reset on | 0 | 0 | reset test, Icarus |
+
+`make march` runs the same self-checking bench on the model in seconds, with the block figures of a
+recorded bist run (tests/cases/bist/params.f), and fails when the bench does.
 
 The bist bench repeats the wordline (whole extracted macro) and sa simulations at tt and places its weak cells from that run's
 alpha and read peak. It checks that a cell whose write trip level lies at VDD + alpha/2 is flagged

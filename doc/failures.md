@@ -15,7 +15,9 @@ and falls in 0.14 ns at tt (scratch run of ctrl with 16 latch, precharge and wri
 With method=gear and reltol=1e-3 the macro's transient stopped 0.5 ns into the first access on
 the clock node. The default trapezoidal method ran but returned wrong read data in a four-cycle
 smoke run, because it rings on the boosted wordline. The benches keep gear with reltol=1e-4 and
-use the KLU solver, which cut the smoke run from 207 s to 148 s.
+use the KLU solver, which cut the smoke run from 207 s to 148 s. On the extracted macro the power
+bench at reltol 5e-4 stopped the same way at ss_cold and sf_cold, so each bench's looser setting is
+shown at all five corners first (doc/tolerance.md).
 
 ## Read SNM of a collapsed cell read positive
 
@@ -159,3 +161,32 @@ rail), and a 1 um ring carried the whole current from a 2 um pin. Via arrays at 
 joints along each driver's rail, a VDD ring on two metals with drops to the lowest stripe and one
 riser per amplifier brought it to 10.1 mV and 18.6 mV. The rest is spread over the ring and the top
 stripe (doc/irdrop.md), and the far amplifier stays over the target.
+
+## Boost sagging through a long write at ff_hot
+
+In the CI run on commit 2202482, row 0's wordline stood 98 mV over VDD at its peak and 61 mV over
+VDD 1 ns before the end of the 24 ns write pulse at ff_hot, against 98 and 96 mV at tt. alpha is
+taken 2 ns after WLIN rises, so it did not show the loss. Once TG1 opens, the boosted wordline
+floats, and two PMOS devices have it as their source while their gate and other end sit at VDD:
+the hold device (its gate NAND is high while TM_NOASSIST is clear) and TG1's PMOS (its other end is
+on WLIN). Both conduct in subthreshold with the boost across them, so the loss grows steeply with
+the boost and with temperature.
+
+A scratch deck of the schematic driver with its 16 cells, the extracted wire of row 0 (28.2 fF),
+ideal bitlines and a 0 V source on every device terminal on WL split the loss at ff_hot. The deck
+falls from 103 to 61 mV there, against 98 to 61 mV in the macro.
+
+| path | current at 98 mV, ff_hot | share of the sag, ff_hot | share at tt |
+|---|---|---|---|
+| hold device | 138 nA | 65 % | 72 % |
+| TG1's PMOS | 51 nA | 25 % | 20 % |
+| read stack, off | 11 nA | 9 % | 4 % |
+| gates of the 32 access devices | 1.4 nA | 1 % | 3 % |
+| charge dummy, TG2 and TG1's NMOS | 0.6 nA | under 1 % | under 1 % |
+
+The junctions take no part, even with the 10.6 um² that Magic gives the shorted charge dummy, and
+BST stays within 0.1 mV of VDD. The written cells flip 0.15 to 0.23 ns after WLIN rises, before the
+boost arrives, so the late level does not decide a write. The circuit was not changed. The
+wordline bench now prints the level 1 ns before WLIN falls as boost_end_mv, held to at least 50 mV
+by the row boost_end, and it is 61.1 mV at ff_hot and 82 to 103 mV at the other corners. If it ever
+falls under 50 mV, the hold device is the one to change, since it carries two thirds of the loss.
