@@ -44,32 +44,42 @@ proc model_bench::error_pct {model transistors} {
     return $worst
 }
 
-proc model_bench::main {} {
+# Read word 0 on the model in Icarus under a name, with the block figures of params.f and any further
+# options; return its access times
+proc model_bench::read_model {folder name args} {
     variable root
+    puts "model: reading word 0 on the $name model in Icarus"
+    flush stdout
+    set program [file join $folder model_$name.vvp]
+    set compile [file join $folder model_$name.iverilog.log]
+    if {[catch {exec iverilog -g2012 -o $program -I [file join $root tb] -f [file join $folder params.f] {*}$args \
+            [file join $root model sram16x16.sv] [file join $root tb model_read_tb.sv] >& $compile}]} {
+        error "Icarus did not compile the $name model bench; see $compile"
+    }
+    set log [file join $folder model_$name.log]
+    if {[catch {exec vvp -n $program >& $log}]} {error "the $name model bench stopped; see $log"}
+    return [access [blocks::read_text $log] "$name model"]
+}
+
+proc model_bench::main {} {
     set folder [file normalize [blocks::environment SIGNOFF_DIR]]
 
     # block figures, the model's parameters and a short read on the transistor macro, side by side
     set runs [blocks::main $folder {model_read model_read}]
     set transistors [access [dict get $runs logs model_read] transistors]
 
-    # the same read on the model
-    puts "model: reading word 0 on the model in Icarus"
-    flush stdout
-    set program [file join $folder model_read.vvp]
-    set compile [file join $folder iverilog.log]
-    if {[catch {exec iverilog -g2012 -o $program -I [file join $root tb] -f [file join $folder params.f] \
-            [file join $root model sram16x16.sv] [file join $root tb model_read_tb.sv] >& $compile}]} {
-        error "Icarus did not compile the model bench; see $compile"
-    }
-    set log [file join $folder model_read_tb.log]
-    if {[catch {exec vvp -n $program >& $log}]} {error "the model bench stopped; see $log"}
-    set model [access [blocks::read_text $log] model]
+    # the same read on the model with this corner's figures, and as it ships
+    set model [read_model $folder corner]
+    set delivered [read_model $folder delivered -DSRAM_MODEL_DEFAULTS]
 
     puts "t_model_rise_ns = [format %.4f [dict get $model rise]]"
     puts "t_model_fall_ns = [format %.4f [dict get $model fall]]"
+    puts "t_delivered_rise_ns = [format %.4f [dict get $delivered rise]]"
+    puts "t_delivered_fall_ns = [format %.4f [dict get $delivered fall]]"
     puts "t_macro_rise_ns = [format %.4f [dict get $transistors rise]]"
     puts "t_macro_fall_ns = [format %.4f [dict get $transistors fall]]"
     puts "access_error_pct = [format %.2f [error_pct $model $transistors]]"
+    puts "delivered_error_pct = [format %.2f [error_pct $delivered $transistors]]"
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

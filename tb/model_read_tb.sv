@@ -20,7 +20,12 @@ module model_read_tb;
     logic [15:0] din = PATTERN;
     wire [15:0] dout;
 
+    // Build with SRAM_MODEL_DEFAULTS to read the model as it ships, with no override
+`ifdef SRAM_MODEL_DEFAULTS
+    sram16x16 macro (
+`else
     sram16x16 #(`SRAM_MODEL_PARAMETERS) macro (
+`endif
         .CLK(clk), .CE(ce), .WE(we), .A(a), .DIN(din), .DOUT(dout),
         .TM_NOASSIST(tm_noassist), .VDD(vdd), .VSS(vss)
     );

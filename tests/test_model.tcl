@@ -67,6 +67,14 @@ check "every bit rises once" {figure $access rises} 16
 check "every bit falls once" {figure $access falls} 16
 check "reads return the written words" {figure $access wrong_bits} 0
 
+# the model as it ships: its own figures, not those of access.f
+if {[catch {simulate delivered [file join $root tb model_read_tb.sv] -f [file join $cases access.f] \
+        -DSRAM_MODEL_DEFAULTS} delivered]} {
+    set delivered [dict create failed $delivered]
+}
+check "rising access as it ships" {format %.3f [figure $delivered t_rise_ns]} 2.055
+check "falling access as it ships" {format %.3f [figure $delivered t_fall_ns]} 2.107
+
 # drive from two loads: 60 ps over 30 fF is 2 kOhm, and 12.26 fF of it is taken off
 check "drive resistance in kOhm" {format %.3f [lindex [blocks::drive 0.35 0.41 10 40] 1]} 2.000
 check "delay at zero load" {format %.4f [lindex [blocks::drive 0.35 0.41 10 40] 0]} 0.3255
