@@ -2,17 +2,17 @@
 `timescale 1ns/1ps
 
 module sram16x16 #(
-    // block figures at tt, from the core and sa benches
-    parameter real T_SAE_NS        = 1.703,
-    parameter real T_SENSE_RISE_NS = 0.332,
-    parameter real T_SENSE_FALL_NS = 0.380,
-    parameter real R_OUT_RISE_KOHM = 1.61,
-    parameter real R_OUT_FALL_KOHM = 1.95,
-    parameter real ALPHA_MV        = 104.8,
-    parameter real READ_PEAK_RATIO = 1.012,
+    // tt figures of the wordline and sa benches on the extracted macro; a corner's own by override
+    parameter real T_SAE_NS        = 2.033,
+    parameter real T_SENSE_RISE_NS = 0.446,
+    parameter real T_SENSE_FALL_NS = 0.491,
+    parameter real R_OUT_RISE_KOHM = 1.60,
+    parameter real R_OUT_FALL_KOHM = 1.93,
+    parameter real ALPHA_MV        = 97.5,
+    parameter real READ_PEAK_RATIO = 0.997,
     parameter real READ_LOW_RATIO  = 0.204,
-    parameter real DIP_MV          = 68.3,
-    parameter real T_WL_NS         = 0.912,
+    parameter real DIP_MV          = 69.9,
+    parameter real T_WL_NS         = 1.232,
 
     // DOUT load: a 10 fF wire and the A pin of sg13g2_buf_1
     parameter real C_LOAD_FF       = 12.3

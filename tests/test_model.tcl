@@ -72,8 +72,8 @@ if {[catch {simulate delivered [file join $root tb model_read_tb.sv] -f [file jo
         -DSRAM_MODEL_DEFAULTS} delivered]} {
     set delivered [dict create failed $delivered]
 }
-check "rising access as it ships" {format %.3f [figure $delivered t_rise_ns]} 2.055
-check "falling access as it ships" {format %.3f [figure $delivered t_fall_ns]} 2.107
+check "rising access as it ships" {format %.3f [figure $delivered t_rise_ns]} 2.499
+check "falling access as it ships" {format %.3f [figure $delivered t_fall_ns]} 2.548
 
 # drive from two loads: 60 ps over 30 fF is 2 kOhm, and 12.26 fF of it is taken off
 check "drive resistance in kOhm" {format %.3f [lindex [blocks::drive 0.35 0.41 10 40] 1]} 2.000

@@ -209,11 +209,13 @@ own LVS step fails as installed and is not run.
 
 ## Real-number model
 
-model/sram16x16.sv has the macro's pins (VDD and VSS as real inputs) and these parameters, which
-the model bench and the bist bench take from the wordline bench (on the whole extracted macro,
-whose drawn periphery sets the timing) and the sa bench at their corner:
+model/sram16x16.sv has the macro's pins (VDD and VSS as real inputs) and the parameters below.
+Their defaults are the tt figures of the wordline bench (on the whole extracted macro, whose drawn
+periphery sets the timing) and the sa bench, as listed, so the model as delivered stands for the
+macro at typical. For another corner, override them with that corner's figures. The model bench
+and the bist bench do so with the figures of their own block runs at their corner.
 
-| parameter | meaning | tt value |
+| parameter | meaning | tt value and default |
 |---|---|---|
 | T_SAE_NS | CLK rise to SAE | 2.033 |
 | T_SENSE_RISE_NS, T_SENSE_FALL_NS | SAE to DOUT at zero load | 0.446, 0.491 |

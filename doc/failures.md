@@ -190,3 +190,15 @@ boost arrives, so the late level does not decide a write. The circuit was not ch
 wordline bench now prints the level 1 ns before WLIN falls as boost_end_mv, held to at least 50 mV
 by the row boost_end, and it is 61.1 mV at ff_hot and 82 to 103 mV at the other corners. If it ever
 falls under 50 mV, the hold device is the one to change, since it carries two thirds of the loss.
+
+## Model delivered with figures from before the periphery was drawn
+
+The model's default parameters were block figures from the core bench and the sa bench taken
+before the periphery was drawn (T_SAE_NS 1.703, alpha 104.8 mV, T_WL_NS 0.912 and the rest).
+Every bench instance of the model overrode all of them with the figures of its own block runs,
+so no bench simulated the view that an integrator's logic simulation gets, and model_access
+passed at 1.76 % while the delivered model read word 0 in 2.055 and 2.107 ns against 2.541 and
+2.594 ns on the extracted macro, 19.14 % early (signoff sim of the model bench at tt). The model
+bench now reads the model a second time with no override, held to the same 15 % by the row
+model_access_delivered, and the defaults are the tt figures of the wordline and sa benches on the
+extracted macro, which the datasheet lists.
