@@ -17,7 +17,10 @@ set_load 0.01 [all_outputs]
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-# Macro inputs: a setup of 1 ns before the next rising edge, and held until 0.3 ns after this one
+# Macro inputs: a setup of 1 ns before the next rising edge, and held until 0.3 ns after this one.
+# That hold is shown for a CLK edge as fast as the benches' (a 0.1 ns ramp through 200 Ohm). A
+# slower CLK edge needs a longer hold: 0.3 ns fails at the slow corner when CLK comes from a weak
+# buffer.
 set_output_delay {*}$outside -max 1.0 $macro_inputs
 set_output_delay {*}$outside -min -0.3 $macro_inputs
 

@@ -301,10 +301,11 @@ SIGNOFF OPEN means that everything that failed stands in signoff/pending, with i
 ## Pins
 
 The pins, their timing and the self-test controller's ports are in the datasheet. The input
-latches are transparent only while CLK is low and precharge is on, so you may change the inputs
-0.3 ns after the rising edge. Buses are written as separate pins (A0, DIN0, ...) in SPICE and the
-LEF, because ngspice node names do not take brackets, and as vectors in the model and the
-controller.
+latches are transparent only while CLK is low and precharge is on. With a CLK edge as fast as the
+benches' (a 0.1 ns ramp through 200 Ohm), you may change the inputs 0.3 ns after the rising edge.
+A slower CLK edge needs a longer hold: 0.3 ns fails at the slow corner when CLK comes from a weak
+buffer. Buses are written as separate pins (A0, DIN0, ...) in SPICE and the LEF, because ngspice
+node names do not take brackets, and as vectors in the model and the controller.
 
 ## Files
 

@@ -51,10 +51,12 @@ In the model and the controller the buses are written as vectors (A[3:0], DIN[15
 ## Operation
 
 CE, WE, A and DIN are taken by input latches that are transparent only while CLK is low and the
-bitlines precharge. The latches close two gates after the CLK pin rises, so you may change the
-inputs 0.3 ns after the rising edge. They must be stable 1 ns before the next rising edge. This
-setup time is the design's budget. The benches change the inputs 0.3 ns after each edge, so no
-shorter setup was run.
+bitlines precharge. The latches close two gates after the CLK pin rises. With a CLK edge as fast
+as the benches' (a 0.1 ns ramp through 200 Ohm), you may change the inputs 0.3 ns after the rising
+edge. A slower CLK edge needs a longer hold: 0.3 ns fails at the slow corner when CLK comes from a
+weak buffer. The inputs must be stable 1 ns before the next rising edge. This setup time is the
+design's budget. The benches change the inputs 0.3 ns after each edge, so no shorter setup was
+run.
 
 On a read, DOUT takes the word t_access after the rising edge and holds it through later writes
 and CE-low cycles until the next read. A write leaves DOUT alone. TM_NOASSIST is meant to be set
