@@ -48,7 +48,7 @@ signoff/macro.toml.
 | bitcell | rsnm_low, rsnm_vdd, rsnm_gain | the drawn bitcell (bitcell_probe) under the drawn core's driver, 100 samples | 431 mV, 175 mV and 1.95 at worst |
 | sense amplifier | sa_offset, sa_sense | the drawn amplifier, 100 samples for the offset | 5.38 mV sigma; no wrong decision, in the macro's own configuration too |
 | power | idd, idd_macro, standby | the whole extracted macro | idd 88.0 uA; standby 2.87 uA against 1 uA, a stretch row printed as unmet |
-| real-number model | model_access | the model against a read of the whole extracted macro | 1.76 % at tt |
+| real-number model | model_access, model_access_delivered | the model with the block figures of its corner, and as it ships with no override, against a read of the whole extracted macro | 1.76 % and 1.76 % at tt (the second from the run of d750520) |
 | self-test controller | march_assist, march_noassist, bist_bench, bist_reset | the controller on the model | 0 fails, 0 wrong verdicts, 0 unknown outputs |
 | stock flow of the controller | flow_period, flow_derate, flow slacks, flow_route | the routed controller | 50 ns, 5 %, slack at least 0.156 ns (hold, fast), 0 violations |
 | drawn macro | DRC, LVS, LEF | the macro and every leaf that stands alone | no error; 3504 devices and 42 ports match; the LEF passes |
@@ -86,6 +86,12 @@ a recorded bist run (tests/cases/bist/params.f) in seconds, where the bist bench
 wordline simulation of the whole macro first.
 
 Nothing stands in signoff/pending. The standby stretch row is printed as unmet.
+
+A clean-clone CI run of commit d750520, started 2026-12-25 16:41 UTC on the machine that CI now
+runs on, ended SIGNOFF PASS for the three configurations in 4805 s. Every row that the run of
+a59c502 judged gave the same figure, to the digits that this README and the datasheet give. The new
+row model_access_delivered, the model as it ships against the same read of the extracted macro,
+gave 1.76 % at tt.
 
 ### Against the run on 92b61c0
 
@@ -154,6 +160,7 @@ IR drop is measured outside CI by `make irdrop` (doc/irdrop.md): 10.1 mV at the 
 | whole extracted macro | 92b61c0 | 5401 s | 69 to 72 min |
 | the same, clean clone on this machine, CPU sampled | 2202482 | 4699 s | 61 to 62 min, 57 to 59 CPU min |
 | two array halves side by side at reltol 2.5e-4, faults on short benches | a59c502 | 2932 s | 38 to 39 min, 39 to 41 CPU min |
+| the model also read as it ships, every time limit doubled, on a slower machine | d750520 | 4805 s | 65 to 67 min, 67 to 70 CPU min |
 
 CI samples every process's CPU time once a second beside the run and prints the table below at its
 end. The CPU minutes of each bench add up its runs, the longest run is one corner or sample, and
@@ -188,6 +195,14 @@ machine, so the next cut has to take CPU time away, not pack it better. Sharing 
 little: the checkerboard half at tt, rerun alone by hand from that run's deck, took 1164 s of CPU
 against about 20 min in CI. Each bench's time limit
 (`minutes` in its [[bench]]) is about 1.5 times its longest run in the run of a59c502.
+
+The machine that CI now runs on is slower. The same decks took 599.2 CPU minutes in the run of
+d750520, 1.66 times as many, and 80.1 min of wall time. The array's ten runs took 344.5 CPU
+minutes, and their longest corner 67.3 min of wall time, over its limit of 60. The core-only
+bench's longest run took 14.6 min (limit 12) and the macro configuration's power bench 30.3 min
+(limit 25). Each configuration therefore sets patience 2, which doubles every time limit
+and keeps the minutes as measured. The run stays under the 120 min hard limit and over the 45 min
+aim.
 
 ## Layout of the macro
 

@@ -239,9 +239,10 @@ model compares the higher of the two. Healthy cells trip at 0.6 V and have a dis
 | figure | limit | value | source |
 |---|---|---|---|
 | model access time against a short read of the transistor macro | at most 15 % | 1.76 % | model bench at tt |
+| the same for the model as delivered, with no override | at most 15 % | 1.76 % | model bench at tt, CI run of d750520 |
 
-In that run the model gave 2.499 and 2.548 ns rising and falling, and the extracted macro 2.541 and
-2.594 ns.
+In those runs the model gave 2.499 and 2.548 ns rising and falling, as delivered too, and the
+extracted macro 2.541 and 2.594 ns.
 
 ## Layout
 

@@ -198,7 +198,8 @@ before the periphery was drawn (T_SAE_NS 1.703, alpha 104.8 mV, T_WL_NS 0.912 an
 Every bench instance of the model overrode all of them with the figures of its own block runs,
 so no bench simulated the view that an integrator's logic simulation gets, and model_access
 passed at 1.76 % while the delivered model read word 0 in 2.055 and 2.107 ns against 2.541 and
-2.594 ns on the extracted macro, 19.14 % early (signoff sim of the model bench at tt). The model
-bench now reads the model a second time with no override, held to the same 15 % by the row
-model_access_delivered, and the defaults are the tt figures of the wordline and sa benches on the
-extracted macro, which the datasheet lists.
+2.594 ns on the extracted macro, 19.14 % early (signoff sim of the model bench at tt on the tree of
+commit c6a32fc). The model bench now reads the model a second time with no override, held to the
+same 15 % by the row model_access_delivered, and the defaults are the tt figures of the wordline
+and sa benches on the extracted macro, which the datasheet lists. The CI run of d750520 gave
+1.76 % for the delivered model.
