@@ -164,27 +164,28 @@ IR drop is measured outside CI by `make irdrop` (doc/irdrop.md): 10.1 mV at the 
 
 CI samples every process's CPU time once a second beside the run and prints the table below at its
 end. The CPU minutes of each bench add up its runs, the longest run is one corner or sample, and
-the last column gives when the part started and ended, in minutes from the start of the run.
+the column "from and to" gives when the part started and ended in the run of a59c502, in minutes
+from the start of the run.
 
-| part | CPU min on 2202482 | longest run | CPU min on a59c502 | longest run | from and to, a59c502 |
-|---|---|---|---|---|---|
-| array | 288.9 | 62.3 | 202.0 | 38.6 | 0.6 to 39.2 |
-| wordline (core bench of sram16x16) | 39.3 | 8.3 | 33.2 | 9.3 | 32.9 to 45.6 |
-| sa | 34.5 | 0.4 | 29.3 | 0.7 | 17.0 to 43.9 |
-| snm | 65.2 | 0.4 | 20.0 | 0.2 | 0.3 to 17.0 |
-| core-only bench (core configuration) | 17.6 | 6.3 | 15.7 | 7.8 | 0.3 to 8.1 |
-| power, sram16x16 and macro | 24.9 | 11.9 | 21.3 | 16.6 | 0.7 to 46.5 |
-| model | 11.8 | 11.9 | 10.4 | 7.3 | 39.3 to 46.6 |
-| bist | 8.1 | 8.2 | 6.9 | 6.7 | 42.1 to 48.9 |
-| flow | 1.1 | 1.5 | 1.1 | 1.7 | 42.2 to 43.8 |
-| sa in the macro configuration | none | | 1.4 | 0.8 | 0.3 to 1.1 |
-| DRC, LVS and extraction of the three configurations | 1.4 | 0.7 | 1.0 | 0.7 | 0.2 to 1.0 |
-| fault sae_driver_undersized (model bench) | 11.7 | 11.9 | removed | | |
-| fault mlwd_taps_swapped (core-only bench) | none | | 14.8 | 11.9 | 8.1 to 20.0 |
-| fault march_down_order_lost | 7.8 (bist bench) | 8.0 | under 0.1 (`make march`) | | 48.9 |
-| fault sa_inputs_crossed | 1.6 | 1.1 | 1.4 | 1.3 | 17.2 to 18.6 |
-| faults tie_strip_left_out and vddw_straps_left_out | 0.7 | 0.4 | 0.7 | 0.6 | 8.1 to 17.9 |
-| all, with the build and own tests | 515.6 | | 359.9 | | 0 to 48.9 |
+| part | CPU min on 2202482 | longest run | CPU min on a59c502 | longest run | from and to, a59c502 | CPU min on d750520 | longest run |
+|---|---|---|---|---|---|---|---|
+| array | 288.9 | 62.3 | 202.0 | 38.6 | 0.6 to 39.2 | 344.5 | 67.3 |
+| wordline (core bench of sram16x16) | 39.3 | 8.3 | 33.2 | 9.3 | 32.9 to 45.6 | 45.8 | 13.4 |
+| sa | 34.5 | 0.4 | 29.3 | 0.7 | 17.0 to 43.9 | 44.8 | 1.1 |
+| snm | 65.2 | 0.4 | 20.0 | 0.2 | 0.3 to 17.0 | 41.6 | 0.4 |
+| core-only bench (core configuration) | 17.6 | 6.3 | 15.7 | 7.8 | 0.3 to 8.1 | 28.5 | 14.6 |
+| power, sram16x16 and macro | 24.9 | 11.9 | 21.3 | 16.6 | 0.7 to 46.5 | 31.2 | 30.3 |
+| model | 11.8 | 11.9 | 10.4 | 7.3 | 39.3 to 46.6 | 13.0 | 9.1 |
+| bist | 8.1 | 8.2 | 6.9 | 6.7 | 42.1 to 48.9 | 8.8 | 8.9 |
+| flow | 1.1 | 1.5 | 1.1 | 1.7 | 42.2 to 43.8 | 1.1 | 2.2 |
+| sa in the macro configuration | none | | 1.4 | 0.8 | 0.3 to 1.1 | 2.8 | 1.6 |
+| DRC, LVS and extraction of the three configurations | 1.4 | 0.7 | 1.0 | 0.7 | 0.2 to 1.0 | 2.5 | 1.6 |
+| fault sae_driver_undersized (model bench) | 11.7 | 11.9 | removed | | | | |
+| fault mlwd_taps_swapped (core-only bench) | none | | 14.8 | 11.9 | 8.1 to 20.0 | 28.5 | 24.1 |
+| fault march_down_order_lost | 7.8 (bist bench) | 8.0 | under 0.1 (`make march`) | | 48.9 | under 0.1 (`make march`) | |
+| fault sa_inputs_crossed | 1.6 | 1.1 | 1.4 | 1.3 | 17.2 to 18.6 | 2.8 | 2.6 |
+| faults tie_strip_left_out and vddw_straps_left_out | 0.7 | 0.4 | 0.7 | 0.6 | 8.1 to 17.9 | 1.5 | 1.4 |
+| all, with the build and own tests | 515.6 | | 359.9 | | 0 to 48.9 | 599.2 | |
 
 The total CPU time binds the wall time now. 359.9 CPU minutes on 8 cores take at least 45 min
 even when packed perfectly, and the run took 48.9 min: the array halves ended at 39.2 min, and the
